@@ -1,0 +1,70 @@
+# ==============================================================================
+# Makefile  build, tests and sign-off of the calibrated DAC
+# ==============================================================================
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+RTL_BUILD := build/rtl
+RTL       := rtl/calseq.sv
+
+.PHONY: all rtl netlists tables test test-meas test-rtl signoff check tt clean
+
+all: rtl netlists
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim, and its bench
+# ------------------------------------------------------------------------------
+rtl: $(RTL_BUILD)/calseq_cosim $(RTL_BUILD)/tb_calseq
+
+$(RTL_BUILD)/calseq_cosim: $(RTL) rtl/calseq_cosim.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $@ $^
+
+$(RTL_BUILD)/tb_calseq: $(RTL) tests/rtl/tb_calseq.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Generated netlists; committed, and checked against their generators
+# ------------------------------------------------------------------------------
+netlists:
+	$(PYTHON) tools/gen_dac8.py
+	$(PYTHON) tools/gen_csarray.py
+	$(PYTHON) tools/gen_calseq_inc.py
+	git diff --exit-code -- cells/dac8.sp cells/csarray.sp benches/calseq.inc
+
+# ------------------------------------------------------------------------------
+# gm/ID and delay tables from ngspice sweeps
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/delay.py
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: test-meas test-rtl
+
+test-meas:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: $(RTL_BUILD)/tb_calseq
+	@for seed in 1 2 3 4 5 6 7 8; do \
+	  vvp -n $(RTL_BUILD)/tb_calseq +seed=$$seed | tee $(RTL_BUILD)/tb_calseq.$$seed.log | grep -q '^failures = 0$$' \
+	    || { echo "sequencer bench failed at seed $$seed"; exit 1; }; \
+	done
+	@echo "sequencer bench: 8 seeds passed"
+
+# ------------------------------------------------------------------------------
+# Sign-off and the main job
+# ------------------------------------------------------------------------------
+signoff: rtl
+	$(SIGNOFF) run signoff/dac.toml
+
+check: test signoff
+
+tt: rtl
+	$(SIGNOFF) sim signoff/dac.toml calibrate --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# calibrate.py  transistor calibration, ramp and static staircase of dac8
+# ==============================================================================
+"""Command bench: one transient of the whole DAC, then its figures.
+
+Reset is released, the sequencer trims the reference and the 15 unary cells
+through the transistor comparator, and after CAL_DONE the DAC plays a
+250 MS/s ramp and a 256-code staircase. The trim codes, the per-cell
+currents and the comparator offset are read at the end of the same run.
+"""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.clock import check_cal_done, timing          # noqa: E402
+from meas.record import MeasError, Record, load        # noqa: E402
+from meas.static import function_error, linearity, ramp_samples, staircase_levels  # noqa: E402
+
+UNARY = 15
+BINARY = [8, 4, 2, 1]
+PERIOD_NS = 4.0
+RAMP_START_NS = 4800.5
+STAIR_HOLD_NS = 16.0
+STAIR_GAP_NS = 40.0
+TAIL_NS = 8.0
+EDGE_NS = 0.05
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+def schedule():
+    """(time in ns, code) of every data change after CAL_DONE."""
+    events = [(RAMP_START_NS + PERIOD_NS * code, code) for code in range(256)]
+    stair_start = RAMP_START_NS + PERIOD_NS * 256 + STAIR_GAP_NS
+    events += [(stair_start + STAIR_HOLD_NS * code, code) for code in range(256)]
+    stop = stair_start + STAIR_HOLD_NS * 256 + TAIL_NS
+    return events, stair_start, stop
+
+
+def data_sources(events):
+    lines = []
+    for bit in range(7, -1, -1):
+        points = ["0 0"]
+        level = 0
+        for time, code in events:
+            new = (code >> bit) & 1
+            if new != level:
+                low, high = ("{vdd}", "0") if level else ("0", "{vdd}")
+                points.append(f"{time:.2f}n {low} {time + EDGE_NS:.2f}n {high}")
+                level = new
+        text = f"VD{bit} DIN{bit} 0 pwl(" + " ".join(points) + ")"
+        lines += wrap(text)
+    return lines
+
+
+def wrap(text, width=100):
+    words, lines, line = text.split(" "), [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def trim_nets():
+    nets = [f"t{k}_{bit}" for k in range(1, UNARY + 1) for bit in range(3, -1, -1)]
+    return nets + [f"tr{bit}" for bit in range(4, -1, -1)]
+
+
+def cell_probes():
+    """Source-cascode current of every cell: the cell current with its trims."""
+    probes = {f"cell{k}": f"@n.xdac.xcell{k}.xcs.nsg13_hv_nmos[ids]" for k in range(1, UNARY + 1)}
+    probes["ref"] = "@n.xdac.xcellref.xcs.nsg13_hv_nmos[ids]"
+    for bit in range(3, -1, -1):
+        probes[f"binary{bit}"] = f"@n.xdac.xcellb{bit}.xcs.nsg13_hv_nmos[ids]"
+    probes["bx"] = "@n.xdac.xcellx.xcs.nsg13_hv_nmos[ids]"
+    return probes
+
+
+def trim_probes():
+    """Current through every closed trim switch."""
+    probes = {f"trim{k}_{bit}": f"@n.xdac.xtrim{k}_{bit}.xsw.nsg13_lv_nmos[ids]"
+              for k in range(1, UNARY + 1) for bit in range(3, -1, -1)}
+    probes.update({f"trimref_{bit}": f"@n.xdac.xtrimref_{bit}.xsw.nsg13_lv_nmos[ids]"
+                   for bit in range(4, -1, -1)})
+    return probes
+
+
+def harness_text():
+    text = (ROOT / "benches" / "harness.inc").read_text()
+    text = text.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
+    return text.replace(".include benches/calseq.inc", ".include calseq.inc")
+
+
+def deck(header, netlist, stop_ns, read_ns):
+    events, _, _ = schedule()
+    lines = ["calibrate: transistor calibration, ramp and staircase of dac8",
+             f".include {header}",
+             f".include {netlist}",
+             harness_text(),
+             "VIP VDDA LOADP 0",
+             "RLP LOADP OUTP 25",
+             "CLP OUTP 0 1p",
+             "VIN VDDA LOADN 0",
+             "RLN LOADN OUTN 25",
+             "CLN OUTN 0 1p"]
+    lines += data_sources(events)
+
+    probes = {**cell_probes(), **trim_probes()}
+    saves = ["v(clk)", "v(cal_done)"] + [f"v(d{bit})" for bit in range(8)] + ["i(vip)", "i(vin)"]
+    saves += [f"v({net})" for net in trim_nets()] + list(probes.values())
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7"]
+    lines += wrap("save " + " ".join(saves))
+    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 50:.1f}n 100p")
+    for net in trim_nets():
+        lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
+    for name, probe in probes.items():
+        lines.append(f"meas tran i_{name} find {probe} at={read_ns:.1f}n")
+    lines += ["let ioutp = i(vip)", "let ioutn = i(vin)", "let clk = v(clk)",
+              "let cal_done = v(cal_done)"]
+    lines += [f"let d{bit} = v(d{bit})" for bit in range(8)]
+    lines.append("wrdata record.txt clk cal_done " + " ".join(f"d{bit}" for bit in range(8))
+                 + " ioutp ioutn")
+    lines += ["echo calibrate_transient_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+def read_measures(log, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s+=\s+([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise MeasError(f"measure {name} missing from the ngspice log")
+        values[name] = float(match.group(1))
+    return values
+
+
+def codes_from(levels, vdd):
+    unary = []
+    for k in range(1, UNARY + 1):
+        bits = [levels[f"t{k}_{bit}"] > vdd / 2 for bit in range(3, -1, -1)]
+        unary.append(int("".join("1" if b else "0" for b in bits), 2))
+    bits = [levels[f"tr{bit}"] > vdd / 2 for bit in range(4, -1, -1)]
+    return unary, int("".join("1" if b else "0" for b in bits), 2)
+
+
+def split(record, start, stop):
+    inside = (record.t >= start) & (record.t <= stop)
+    return Record({name: values[inside] for name, values in record.columns.items()},
+                  source=f"{record.source}[{start * 1e9:.0f}:{stop * 1e9:.0f} ns]")
+
+
+def static_levels(cells, binary, bx):
+    """Differential output of every code from per-cell currents (A)."""
+    total = sum(cells) + sum(binary) + bx
+    levels = []
+    for code in range(256):
+        on = sum(cells[:code >> 4])
+        on += sum(weight for bit, weight in zip(range(3, -1, -1), binary) if (code >> bit) & 1)
+        levels.append(2 * on - total)
+    return np.array(levels)
+
+
+def figures(directory, vdd):
+    log = (directory / "ngspice.log").read_text()
+    names = trim_nets() + [f"i_{name}" for name in {**cell_probes(), **trim_probes()}]
+    measures = read_measures(log, names)
+    unary_codes, ref_code = codes_from(measures, vdd)
+
+    record = load(directory / "record.txt")
+    events, stair_start, _ = schedule()
+    ramp_stop = (RAMP_START_NS + PERIOD_NS * 256 + 10) * 1e-9
+    ramp = split(record, record.start, ramp_stop)
+    stair = split(record, (stair_start - 10) * 1e-9, record.end)
+
+    clock = timing(ramp)
+    check_cal_done(ramp, clock.threshold, clock.runs[0].rise)
+    function, _ = function_error(ramp_samples(ramp))
+    result = linearity(staircase_levels(stair))
+
+    # per-cell currents at the end of the run, code 255
+    cells = [measures[f"i_cell{k}"] for k in range(1, UNARY + 1)]
+    binary = [measures[f"i_binary{bit}"] for bit in range(3, -1, -1)]
+    bx = measures["i_bx"]
+    reference = measures["i_ref"]
+    unit = (sum(binary) + bx) / 16
+
+    # Before calibration every unary cell sits at code 8: its own 1 LSB trim
+    # source alone. The trim switch currents give what the search added.
+    untrimmed = []
+    for k, (current, code) in enumerate(zip(cells, unary_codes), start=1):
+        added = sum(measures[f"i_trim{k}_{bit}"] for bit in range(4) if (code >> bit) & 1)
+        one = measures[f"i_trim{k}_3"] if code & 8 else unit
+        untrimmed.append(current - added + one)
+    before = linearity(static_levels(untrimmed, binary, bx))
+
+    # The search leaves the reference at B + 1 - d, a code below its final one,
+    # within one eighth of a LSB, so d is read to +/- 1/16 LSB.
+    offset = (sum(binary) + bx - (reference - unit / 8) - unit / 16) / unit
+
+    margin = min([min(code, 15 - code) for code in unary_codes] + [min(ref_code, 31 - ref_code)])
+    out = [("cal_done", 1),
+           ("trim_margin_codes", margin),
+           ("ref_code", ref_code)]
+    out += [(f"trim_code_{k}", code) for k, code in enumerate(unary_codes, start=1)]
+    out += [("offset_lsb", offset),
+            ("inl_lsb", result.inl_max),
+            ("dnl_lsb", result.dnl_max),
+            ("inl_uncalibrated_lsb", before.inl_max),
+            ("dnl_uncalibrated_lsb", before.dnl_max),
+            ("function_error_lsb", function),
+            ("unit_ua", unit * 1e6),
+            ("ref_ua", reference * 1e6)]
+    out += [(f"cell{k}_ua", current * 1e6) for k, current in enumerate(cells, start=1)]
+    out += [(f"binary{weight}_ua", current * 1e6) for weight, current in zip(BINARY, binary)]
+    out.append(("bx_ua", bx * 1e6))
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"calibrate: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    calseq = (ROOT / "benches" / "calseq.inc").read_text().replace("$ROOT", str(ROOT))
+    (directory / "calseq.inc").write_text(calseq)
+    _, _, stop = schedule()
+    (directory / "calibrate.sp").write_text(deck(header, netlist, stop, stop - 1.0))
+
+    run = subprocess.run(["ngspice", "-b", "calibrate.sp"], cwd=directory,
+                         capture_output=True, text=True)
+    (directory / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "calibrate_transient_done" not in run.stdout:
+        print(f"calibrate: ngspice failed (exit {run.returncode}); see {directory / 'ngspice.log'}",
+              file=sys.stderr)
+        return 1
+
+    try:
+        results = figures(directory, vdd)
+    except MeasError as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+step: midscale and full-scale steps after calibration
+* ==============================================================================
+* step.sp  midscale glitch and full-scale settling after calibration
+* ==============================================================================
+* Codes after CAL_DONE: 127, 128 and 127 held 40 ns each (glitch, both
+* orders), then 0, 255 and 0 held 100 ns each, so the full-scale levels and
+* the bias lines are static before the band of the settling time is centred.
+
+.include benches/harness.inc
+
+* ------------------------------------------------------------------------------
+* Loads: 25 ohm to VDDA and 1 pF on each output
+* ------------------------------------------------------------------------------
+VIP    VDDA LOADP 0
+RLP    LOADP OUTP 25
+CLP    OUTP 0 1p
+VIN    VDDA LOADN 0
+RLN    LOADN OUTN 25
+CLN    OUTN 0 1p
+
+* ------------------------------------------------------------------------------
+* Data, 50 ps edges
+* ------------------------------------------------------------------------------
+VD7    DIN7 0 pwl(0 0 4880.5n 0 4880.55n {vdd} 4920.5n {vdd} 4920.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD6    DIN6 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD5    DIN5 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD4    DIN4 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD3    DIN3 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD2    DIN2 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD1    DIN1 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD0    DIN0 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+save i(vip) i(vin) v(xdac.vl) v(xdac.xcell8.vcs) v(xdac.xcell1.dp) v(xdac.xcell1.dn)
+tran 20p 5262n 4850n 100p
+
+let dp = v(xdac.xcell1.dp)
+let dn = v(xdac.xcell1.dn)
+let vdrain_idle = (dp gt dn) * dp + (dp le dn) * dn
+let ioutp = i(vip)
+let ioutn = i(vin)
+let clk = v(clk)
+let cal_done = v(cal_done)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+let vl = v(xdac.vl)
+let vcs = v(xdac.xcell8.vcs)
+wrdata step.txt clk cal_done d0 d1 d2 d3 d4 d5 d6 d7 ioutp ioutn vl vcs vdrain_idle
+.endc
+.end

@@ -1,0 +1,80 @@
+# ==============================================================================
+# cli.py  command line of the measurements
+# ==============================================================================
+"""python3 -m meas BENCH RECORD [options]: prints name = value lines."""
+
+import argparse
+import sys
+
+from .record import MeasError, load
+from .static import function_error, linearity, ramp_samples, staircase_levels
+from .step import measure_step
+from .supply import output_impedance, supply_power
+
+
+def step_figures(record, options):
+    return measure_step(record)
+
+
+def zout_figures(record, options):
+    impedance = output_impedance(record, settle=options.settle_ns * 1e-9,
+                                 window=options.window_ns * 1e-9)
+    return [("cal_done", 1), ("zout_kohm", impedance * 1e-3)]
+
+
+def power_figures(record, options):
+    if options.freq_mhz is None:
+        raise MeasError("power needs --freq-mhz, the signal frequency")
+    start = None if options.start_ns is None else options.start_ns * 1e-9
+    power = supply_power(record, options.freq_mhz * 1e6, start)
+    return [("cal_done", 1), ("power_mw", power * 1e3)]
+
+
+def ramp_figures(record, options):
+    error, _ = function_error(ramp_samples(record))
+    return [("function_error_lsb", error)]
+
+
+def staircase_figures(record, options):
+    result = linearity(staircase_levels(record, window=options.window_ns * 1e-9))
+    return [("inl_lsb", result.inl_max), ("dnl_lsb", result.dnl_max)]
+
+
+BENCHES = {
+    "step": step_figures,
+    "zout": zout_figures,
+    "power": power_figures,
+    "ramp": ramp_figures,
+    "staircase": staircase_figures,
+}
+
+
+def parser():
+    result = argparse.ArgumentParser(prog="python3 -m meas",
+                                     description="Figures of a DAC bench record.")
+    result.add_argument("bench", choices=sorted(BENCHES))
+    result.add_argument("record", help="wrdata file with a header of column names")
+    result.add_argument("--freq-mhz", type=float, help="power: signal frequency")
+    result.add_argument("--start-ns", type=float,
+                        help="power: earliest start of the averaging window")
+    result.add_argument("--settle-ns", type=float, default=20.0,
+                        help="zout: wait after the voltage step (default 20)")
+    result.add_argument("--window-ns", type=float, default=None,
+                        help="zout: averaging window (default 5); "
+                             "staircase: last part of each hold (default 2)")
+    return result
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    if options.window_ns is None:
+        options.window_ns = 2.0 if options.bench == "staircase" else 5.0
+    try:
+        record = load(options.record)
+        figures = BENCHES[options.bench](record, options)
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,189 @@
+// ==============================================================================
+// calseq.sv  successive-approximation calibration sequencer
+// ==============================================================================
+`timescale 1ns / 1ps
+
+module calseq #(
+    parameter int UNARY      = 15,
+    parameter int WAIT_STEPS = 32     // steps of 32 ns for the bias to settle after reset
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   cmp_out,     // high: current into CALA larger
+
+    output logic                   cal_done,
+    output logic                   data_rst_n,  // input register reset, released on a CLK fall
+    output logic                   cmp_en,
+    output logic                   cmp_clk,
+    output logic [UNARY-1:0]       sel,         // unary cell to CALA
+    output logic [UNARY-1:0]       park,        // unary cell switches at VL
+    output logic                   sel_binary,  // binary group and BX to CALA
+    output logic                   park_binary,
+    output logic [4*UNARY-1:0]     trim,        // cell k owns trim[4k+3:4k]
+    output logic [4:0]             trim_ref
+);
+
+    // --------------------------------------------------------------------------
+    // Reset synchroniser
+    // --------------------------------------------------------------------------
+    logic [1:0] rst_sync;
+    logic       rst_q_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    assign rst_q_n = rst_sync[1];
+
+    // --------------------------------------------------------------------------
+    // Step timing
+    // --------------------------------------------------------------------------
+    // One calibration step is eight CLK periods. The comparator clock rises
+    // at phase 4 and the decision is taken at phase 7, so a trim change has
+    // 16 ns to settle before the comparator evaluates.
+    logic [2:0] phase;
+    logic       step_end;
+
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) phase <= '0;
+        else          phase <= phase + 3'd1;
+    end
+
+    assign step_end = (phase == 3'd7);
+
+    // --------------------------------------------------------------------------
+    // Sequence state
+    // --------------------------------------------------------------------------
+    typedef enum logic [2:0] {
+        WAIT, SELECT, PARK, SEARCH, UNPARK, DESELECT, DONE
+    } state_t;
+
+    state_t     state;
+    logic [5:0] wait_count;
+    logic [4:0] unit;           // 0: reference, 1..UNARY: unary cell unit-1
+    logic [2:0] bit_index;
+    logic [4:0] code;
+    logic [4:0] trial;
+    logic [4:0] decided;
+    logic [4:0] final_code;
+    logic       is_ref;
+    logic       keep;
+
+    assign is_ref  = (unit == 5'd0);
+    assign trial   = code | (5'd1 << bit_index);
+
+    // Reference on CALB, so its sense is inverted
+    assign keep    = is_ref ? cmp_out : !cmp_out;
+    assign decided = keep ? trial : code;
+
+    // The search ends up to one code below the target, so the reference gets
+    // one code more and every unary cell lands centred on it.
+    assign final_code = (is_ref && decided != 5'd31) ? decided + 5'd1 : decided;
+
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
+            state       <= WAIT;
+            wait_count  <= '0;
+            unit        <= '0;
+            bit_index   <= 3'd4;
+            code        <= '0;
+            trim        <= {UNARY{4'd8}};
+            trim_ref    <= 5'd16;
+            sel         <= '0;
+            park        <= '0;
+            sel_binary  <= 1'b0;
+            park_binary <= 1'b0;
+            cmp_en      <= 1'b0;
+            cal_done    <= 1'b0;
+        end else if (step_end) begin
+            case (state)
+                WAIT: begin
+                    wait_count <= wait_count + 6'd1;
+                    if (wait_count == 6'(WAIT_STEPS - 1)) begin
+                        state  <= SELECT;
+                        cmp_en <= 1'b1;
+                    end
+                end
+
+                // Next cell to CALA; the previous one leaves the bus here too
+                SELECT: begin
+                    if (is_ref) sel_binary <= 1'b1;
+                    else        sel[unit-1] <= 1'b1;
+                    if (unit == 5'd1)     sel_binary   <= 1'b0;
+                    else if (unit > 5'd1) sel[unit-2]  <= 1'b0;
+                    state <= PARK;
+                end
+
+                // Park and apply the first trial together
+                PARK: begin
+                    if (is_ref) begin
+                        park_binary <= 1'b1;
+                        trim_ref    <= 5'd16;
+                        bit_index   <= 3'd4;
+                    end else begin
+                        park[unit-1]          <= 1'b1;
+                        trim[4*(unit-1) +: 4] <= 4'd8;
+                        bit_index             <= 3'd3;
+                    end
+                    code  <= '0;
+                    state <= SEARCH;
+                end
+
+                // The comparator judges the trial applied at the last step end
+                SEARCH: begin
+                    if (bit_index == 3'd0) begin
+                        if (is_ref) trim_ref <= final_code;
+                        else        trim[4*(unit-1) +: 4] <= final_code[3:0];
+                        state <= UNPARK;
+                    end else begin
+                        if (is_ref) trim_ref <= decided | (5'd1 << (bit_index - 3'd1));
+                        else        trim[4*(unit-1) +: 4] <= 4'(decided | (5'd1 << (bit_index - 3'd1)));
+                        bit_index <= bit_index - 3'd1;
+                    end
+                    code <= decided;
+                end
+
+                // Release park a step before the cell leaves the bus
+                UNPARK: begin
+                    if (is_ref) park_binary <= 1'b0;
+                    else        park[unit-1] <= 1'b0;
+                    if (unit == 5'(UNARY)) begin
+                        state <= DESELECT;
+                    end else begin
+                        unit  <= unit + 5'd1;
+                        state <= SELECT;
+                    end
+                end
+
+                DESELECT: begin
+                    sel[UNARY-1] <= 1'b0;
+                    cmp_en       <= 1'b0;
+                    cal_done     <= 1'b1;
+                    state        <= DONE;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Comparator clock
+    // --------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n)        cmp_clk <= 1'b0;
+        else if (!cmp_en)    cmp_clk <= 1'b0;
+        else if (phase == 3) cmp_clk <= (state == SEARCH);
+        else if (phase == 7) cmp_clk <= 1'b0;
+    end
+
+    // --------------------------------------------------------------------------
+    // Data path reset, released on a CLK fall
+    // --------------------------------------------------------------------------
+    always_ff @(negedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) data_rst_n <= 1'b0;
+        else          data_rst_n <= cal_done;
+    end
+
+endmodule

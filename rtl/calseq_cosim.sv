@@ -1,0 +1,43 @@
+// ==============================================================================
+// calseq_cosim.sv  one-vector wrapper of the sequencer for d_cosim
+// ==============================================================================
+`timescale 1ns / 1ps
+
+// Pin order in the netlist, most significant bit first:
+//   inputs  clk rst_n cmp_out
+//   outputs cal_done data_rst_n cmp_en cmp_clk sel_binary park_binary
+//           sel[14:0] park[14:0] trim[59:0] trim_ref[4:0]
+// The outputs are cut into words of at most 32 bits, because d_cosim with
+// Icarus stalls on a wider port whose width is no multiple of 32.
+module calseq_cosim (
+    input  logic [2:0]  pins_in,
+    output logic [31:0] pins_out_3,
+    output logic [31:0] pins_out_2,
+    output logic [31:0] pins_out_1,
+    output logic [4:0]  pins_out_0
+);
+    logic        cal_done, data_rst_n, cmp_en, cmp_clk, sel_binary, park_binary;
+    logic [14:0] sel, park;
+    logic [59:0] trim;
+    logic [4:0]  trim_ref;
+
+    calseq sequencer (
+        .clk         (pins_in[2]),
+        .rst_n       (pins_in[1]),
+        .cmp_out     (pins_in[0]),
+        .cal_done    (cal_done),
+        .data_rst_n  (data_rst_n),
+        .cmp_en      (cmp_en),
+        .cmp_clk     (cmp_clk),
+        .sel         (sel),
+        .park        (park),
+        .sel_binary  (sel_binary),
+        .park_binary (park_binary),
+        .trim        (trim),
+        .trim_ref    (trim_ref)
+    );
+
+    assign {pins_out_3, pins_out_2, pins_out_1, pins_out_0} =
+        {cal_done, data_rst_n, cmp_en, cmp_clk, sel_binary, park_binary,
+         sel, park, trim, trim_ref};
+endmodule
