@@ -29,8 +29,8 @@ from meas.static import function_error, linearity, ramp_samples, staircase_level
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 PERIOD_NS = 4.0
-RAMP_START_NS = 4800.5
-STAIR_HOLD_NS = 16.0
+RAMP_START_NS = 2950.5
+STAIR_HOLD_NS = 8.0
 STAIR_GAP_NS = 40.0
 TAIL_NS = 8.0
 EDGE_NS = 0.05
@@ -128,11 +128,12 @@ def deck(header, netlist, stop_ns, read_ns):
     saves += [f"v({net})" for net in trim_nets()] + list(probes.values())
     lines += [".control",
               "set num_threads=1",
+              "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7"]
     lines += wrap("save " + " ".join(saves))
-    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 50:.1f}n 100p")
+    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 50:.1f}n 500p")
     for net in trim_nets():
         lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
     for name, probe in probes.items():

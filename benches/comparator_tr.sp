@@ -22,8 +22,8 @@ rsera  cala sa   100
 rserb  calb sb   100
 ccala  cala 0    150f
 ccalb  calb 0    150f
-ia     sa   0    dc {icell}
-ib     sb   0    dc {icell}
+ia     sa   0    pwl(0 {icell}  130n {icell}  130.1n 0)
+ib     sb   0    pwl(0 {icell}  130n {icell}  130.1n 0)
 idelta sa   0    dc 0
 ipreset sa  0    pwl(0 {pre}  24n {pre}  24.1n 0  56n 0  56.1n {-pre}  88n {-pre}  88.1n 0)
 
@@ -89,24 +89,33 @@ let offset = (lo + hi) / 2
 * ------------------------------------------------------------------------------
 let xa = (offset + 1/16) * 10u
 alter idelta dc = $&xa
-tran 50p 121n
+tran 50p 200n
 meas tran vh  find v(vdd)  at=1n > /dev/null
 let vh = vh / 2
 meas tran o2  find v(out)  at=55.9n > /dev/null
 meas tran o4  find v(out)  at=119.9n > /dev/null
+meas tran o6  find v(out)  at=199n > /dev/null
 let tck = -1
 let tout = -1
 meas tran tck  when v(clkc)=$&vh rise=4 > /dev/null
 meas tran tout when v(out)=$&vh rise=2 > /dev/null
 let up_ok = (o2 gt vh) and (o4 gt vh) and (tck gt 0) and (tout gt tck) and (tout lt tck + 16n)
 let t_up = tout - tck
-set up_ok_s = "$&up_ok"
-set t_up_s  = "$&t_up"
+
+* EN low and the cell sinks off from 130 ns: OUT must clear
+let isup = -1
+meas tran isup avg i(vvdd) from=136n to=200n > /dev/null
+let idle = -isup - xa
+let off_ok = (isup ne -1) and (o6 lt vh)
+set up_ok_s  = "$&up_ok"
+set t_up_s   = "$&t_up"
+set idle_s   = "$&idle"
+set off_ok_s = "$&off_ok"
 destroy all
 
 let xa = (offset - 1/16) * 10u
 alter idelta dc = $&xa
-tran 50p 200n
+tran 50p 121n
 meas tran vh  find v(vdd)  at=1n > /dev/null
 let vh = vh / 2
 meas tran o2  find v(out)  at=55.9n > /dev/null
@@ -118,15 +127,9 @@ meas tran tout when v(out)=$&vh fall=1 from=30n > /dev/null
 let dn_ok = (o2 lt vh) and (o4 lt vh) and (tck gt 0) and (tout gt tck) and (tout lt tck + 16n)
 let t_dn = tout - tck
 meas tran vsense avg v(cala) from=28n to=38n > /dev/null
-let isup = -1
-meas tran isup avg i(vvdd) from=136n to=200n > /dev/null
-let idle = -isup - 2 * 160u - 10u * (offset - 1/16)
-let fin_ok = isup lt 0
 set dn_ok_s  = "$&dn_ok"
 set t_dn_s   = "$&t_dn"
 set sense_s  = "$&vsense"
-set idle_s   = "$&idle"
-set fin_ok_s = "$&fin_ok"
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -141,13 +144,13 @@ let idle_ua = $idle_s * 1e6
 if fail = 0
   if $up_ok_s = 1
     if $dn_ok_s = 1
-      if $fin_ok_s = 1
+      if $off_ok_s = 1
         echo "offset_lsb = $&offset"
         echo "decision_ns = $&decision"
         echo "sense_v = $sense_s"
         echo "idle_ua = $&idle_ua"
       else
-        echo "error: idle current not measured"
+        echo "error: OUT not cleared or idle current not measured with EN low"
       end
     else
       echo "error: wrong or late decision at offset - 1/16 LSB"

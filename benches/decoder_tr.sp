@@ -3,7 +3,8 @@ decoder_tr: decoder into 19 driver inputs, codes toggling every line
 * decoder_tr.sp  decoder settling from the CLK rise
 * ==============================================================================
 
-.param vl  = {vdd < 1.14 ? 0.48 : (vdd > 1.26 ? 0.70 : 0.45)}
+* VL per corner, as the bias generator gives it (bias op at each corner).
+.param vl  = {vdd < 1.14 ? 0.35 : (vdd > 1.26 ? 0.75 : 0.55)}
 
 * ------------------------------------------------------------------------------
 * Supplies

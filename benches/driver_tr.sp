@@ -1,22 +1,24 @@
-driver_tr: one switch driver into its switch load, CLK fall launch
+driver_tr: one switch driver into a 16 LSB steering cell, CLK fall launch
 * ==============================================================================
-* driver_tr.sp  switch driver edges into a switch load
+* driver_tr.sp  switch driver edges into a steering cell
 * ==============================================================================
 
-* Low rail per corner, read from the supply. The stand-in switch source sits
-* 0.15 V above VL, as the bias generator places VL below VCS.
-.param vl = {vdd < 1.14 ? 0.48 : (vdd > 1.26 ? 0.70 : 0.45)}
-.param vcs = {vl + 0.15}
-.param lo  = {vl + 0.1*(vdd - vl)}
-.param hi  = {vl + 0.9*(vdd - vl)}
+* VL per corner, set to what the bias generator gives (bias op at each corner).
+.param vl = {vdd < 1.14 ? 0.35 : (vdd > 1.26 ? 0.75 : 0.55)}
+.param lo = {vl + 0.1*(vdd - vl)}
+.param hi = {vl + 0.9*(vdd - vl)}
 
 * ------------------------------------------------------------------------------
-* Supplies
+* Supplies and bias
 * ------------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
+vdda   vdda  0     {vdda}
 vvl    vlsrc 0     {vl}
 rvl    vlsrc vl    1
 cvl    vl    0     50p
+
+iref   vdda  iref  20u
+xbias  iref vbn vbc vboc vbk vlbias vdda vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -30,15 +32,32 @@ vpark  parksrc 0   pulse(0 {vdd} 12.5n 60p 60p 10n 20n)
 rpark  parksrc park 100
 
 * ------------------------------------------------------------------------------
-* Driver and load
+* Driver and its cell
 * ------------------------------------------------------------------------------
 xdut   d clk park gp gn vl vdd 0 driver
 
-* stand-in switch per output
-vsrc   src   0     {vcs}
-vdrn   drn   0     {vcs + 0.2}
-xswp   drn   gp    src   0 sg13_lv_nmos w=4u l=0.13u ng=1
-xswn   drn   gn    src   0 sg13_lv_nmos w=4u l=0.13u ng=1
+* 16 unit sources of the array
+xu1    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu2    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu3    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu4    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu5    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu6    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu7    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu8    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu9    src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu10   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu11   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu12   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu13   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu14   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu15   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+xu16   src vbn 0 0 sg13_hv_nmos w=6u l=1.35u
+
+xcell  src gp gn 0 cal outp outn vbc vboc vbk 0 steer n=16
+rcal   vdd  cal  1.65k
+routp  vdda outp 25
+routn  vdda outn 25
 
 * reference levels for the edge measures
 vlo    lo    0     {lo}
@@ -47,7 +66,7 @@ vref   vlref 0     {vl}
 
 .control
 set num_threads=1
-save clk gp gn vl lo hi vlref
+save clk gp gn lo hi vlref xcell.vcs src
 tran 2p 14n
 
 let lo = v(lo)[0]
@@ -68,6 +87,13 @@ meas tran vcr2   find v(gp) at=tcr2
 meas tran rise2  trig v(gn) val=$&lo rise=1 td=7.9n targ v(gn) val=$&hi rise=1 td=7.9n
 meas tran fall2  trig v(gp) val=$&hi fall=1 td=7.9n targ v(gp) val=$&lo fall=1 td=7.9n
 
+* common-source node over both launches
+meas tran vcs0   find v(xcell.vcs) at=3.9n
+meas tran vcsmax max v(xcell.vcs) from=3.9n to=11.9n
+meas tran vcsmin min v(xcell.vcs) from=3.9n to=11.9n
+meas tran srcmax max v(src) from=3.9n to=11.9n
+meas tran srcmin min v(src) from=3.9n to=11.9n
+
 * park
 meas tran gppark find v(gp) at=13.9n
 meas tran gnpark find v(gn) at=13.9n
@@ -76,11 +102,17 @@ let cross_v  = min(vcr1, vcr2)
 let fall_ps  = 1e12*max(fall1, fall2)
 let rise_ps  = 1e12*max(rise1, rise2)
 let delay_ps = 1e12*max(tcr1 - tclk1, tcr2 - tclk2)
+let vcs_up_mv   = 1e3*(vcsmax - vcs0)
+let vcs_down_mv = 1e3*(vcs0 - vcsmin)
+let src_pp_mv   = 1e3*(srcmax - srcmin)
 let park_mv  = 1e3*max(abs(gppark - vlref), abs(gnpark - vlref))
 print cross_v
 print fall_ps
 print rise_ps
 print delay_ps
+print vcs_up_mv
+print vcs_down_mv
+print src_pp_mv
 print park_mv
 .endc
 

@@ -20,143 +20,144 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 {vdd} 4824.50n {vdd} 4824.55n 0 4844.50n 0 4844.55n {vdd}
-+ 4868.50n {vdd} 4868.55n 0 4888.50n 0 4888.55n {vdd} 4912.50n {vdd} 4912.55n 0
-+ 4932.50n 0 4932.55n {vdd} 4956.50n {vdd} 4956.55n 0 4976.50n 0 4976.55n {vdd}
-+ 4996.50n {vdd} 4996.55n 0 5020.50n 0 5020.55n {vdd} 5040.50n {vdd} 5040.55n 0
-+ 5064.50n 0 5064.55n {vdd} 5084.50n {vdd} 5084.55n 0 5108.50n 0 5108.55n {vdd}
-+ 5128.50n {vdd} 5128.55n 0 5148.50n 0 5148.55n {vdd} 5172.50n {vdd} 5172.55n 0
-+ 5192.50n 0 5192.55n {vdd} 5216.50n {vdd} 5216.55n 0 5236.50n 0 5236.55n {vdd})
-VD6    DIN6 0 pwl(0 0 4804.50n 0 4804.55n {vdd} 4820.50n {vdd} 4820.55n 0
-+ 4824.50n 0 4824.55n {vdd} 4828.50n {vdd} 4828.55n 0 4840.50n 0 4840.55n {vdd}
-+ 4844.50n {vdd} 4844.55n 0 4848.50n 0 4848.55n {vdd} 4864.50n {vdd} 4864.55n 0
-+ 4868.50n 0 4868.55n {vdd} 4872.50n {vdd} 4872.55n 0 4884.50n 0 4884.55n {vdd}
-+ 4888.50n {vdd} 4888.55n 0 4892.50n 0 4892.55n {vdd} 4908.50n {vdd} 4908.55n 0
-+ 4912.50n 0 4912.55n {vdd} 4916.50n {vdd} 4916.55n 0 4928.50n 0 4928.55n {vdd}
-+ 4932.50n {vdd} 4932.55n 0 4936.50n 0 4936.55n {vdd} 4952.50n {vdd} 4952.55n 0
-+ 4972.50n 0 4972.55n {vdd} 4976.50n {vdd} 4976.55n 0 4980.50n 0 4980.55n {vdd}
-+ 5000.50n {vdd} 5000.55n 0 5016.50n 0 5016.55n {vdd} 5020.50n {vdd} 5020.55n 0
-+ 5024.50n 0 5024.55n {vdd} 5036.50n {vdd} 5036.55n 0 5040.50n 0 5040.55n {vdd}
-+ 5044.50n {vdd} 5044.55n 0 5060.50n 0 5060.55n {vdd} 5064.50n {vdd} 5064.55n 0
-+ 5068.50n 0 5068.55n {vdd} 5080.50n {vdd} 5080.55n 0 5084.50n 0 5084.55n {vdd}
-+ 5088.50n {vdd} 5088.55n 0 5104.50n 0 5104.55n {vdd} 5124.50n {vdd} 5124.55n 0
-+ 5128.50n 0 5128.55n {vdd} 5132.50n {vdd} 5132.55n 0 5152.50n 0 5152.55n {vdd}
-+ 5168.50n {vdd} 5168.55n 0 5172.50n 0 5172.55n {vdd} 5176.50n {vdd} 5176.55n 0
-+ 5188.50n 0 5188.55n {vdd} 5192.50n {vdd} 5192.55n 0 5196.50n 0 5196.55n {vdd}
-+ 5212.50n {vdd} 5212.55n 0 5216.50n 0 5216.55n {vdd} 5220.50n {vdd} 5220.55n 0
-+ 5232.50n 0 5232.55n {vdd} 5236.50n {vdd} 5236.55n 0)
-VD5    DIN5 0 pwl(0 0 4808.50n 0 4808.55n {vdd} 4816.50n {vdd} 4816.55n 0
-+ 4852.50n 0 4852.55n {vdd} 4860.50n {vdd} 4860.55n 0 4896.50n 0 4896.55n {vdd}
-+ 4904.50n {vdd} 4904.55n 0 4940.50n 0 4940.55n {vdd} 4948.50n {vdd} 4948.55n 0
-+ 4956.50n 0 4956.55n {vdd} 4960.50n {vdd} 4960.55n 0 4976.50n 0 4976.55n {vdd}
-+ 4992.50n {vdd} 4992.55n 0 4996.50n 0 4996.55n {vdd} 5004.50n {vdd} 5004.55n 0
-+ 5012.50n 0 5012.55n {vdd} 5048.50n {vdd} 5048.55n 0 5056.50n 0 5056.55n {vdd}
-+ 5092.50n {vdd} 5092.55n 0 5100.50n 0 5100.55n {vdd} 5108.50n {vdd} 5108.55n 0
-+ 5112.50n 0 5112.55n {vdd} 5128.50n {vdd} 5128.55n 0 5144.50n 0 5144.55n {vdd}
-+ 5148.50n {vdd} 5148.55n 0 5156.50n 0 5156.55n {vdd} 5164.50n {vdd} 5164.55n 0
-+ 5200.50n 0 5200.55n {vdd} 5208.50n {vdd} 5208.55n 0)
-VD4    DIN4 0 pwl(0 0 4808.50n 0 4808.55n {vdd} 4832.50n {vdd} 4832.55n 0
-+ 4852.50n 0 4852.55n {vdd} 4868.50n {vdd} 4868.55n 0 4872.50n 0 4872.55n {vdd}
-+ 4876.50n {vdd} 4876.55n 0 4880.50n 0 4880.55n {vdd} 4884.50n {vdd} 4884.55n 0
-+ 4888.50n 0 4888.55n {vdd} 4908.50n {vdd} 4908.55n 0 4916.50n 0 4916.55n {vdd}
-+ 4920.50n {vdd} 4920.55n 0 4924.50n 0 4924.55n {vdd} 4948.50n {vdd} 4948.55n 0
-+ 4956.50n 0 4956.55n {vdd} 4960.50n {vdd} 4960.55n 0 4968.50n 0 4968.55n {vdd}
-+ 4976.50n {vdd} 4976.55n 0 4984.50n 0 4984.55n {vdd} 4992.50n {vdd} 4992.55n 0
-+ 4996.50n 0 4996.55n {vdd} 5004.50n {vdd} 5004.55n 0 5028.50n 0 5028.55n {vdd}
-+ 5032.50n {vdd} 5032.55n 0 5036.50n 0 5036.55n {vdd} 5044.50n {vdd} 5044.55n 0
-+ 5060.50n 0 5060.55n {vdd} 5068.50n {vdd} 5068.55n 0 5072.50n 0 5072.55n {vdd}
-+ 5076.50n {vdd} 5076.55n 0 5100.50n 0 5100.55n {vdd} 5108.50n {vdd} 5108.55n 0
-+ 5112.50n 0 5112.55n {vdd} 5120.50n {vdd} 5120.55n 0 5128.50n 0 5128.55n {vdd}
-+ 5136.50n {vdd} 5136.55n 0 5144.50n 0 5144.55n {vdd} 5148.50n {vdd} 5148.55n 0
-+ 5156.50n 0 5156.55n {vdd} 5180.50n {vdd} 5180.55n 0 5184.50n 0 5184.55n {vdd}
-+ 5188.50n {vdd} 5188.55n 0 5196.50n 0 5196.55n {vdd} 5216.50n {vdd} 5216.55n 0
-+ 5220.50n 0 5220.55n {vdd} 5224.50n {vdd} 5224.55n 0 5228.50n 0 5228.55n {vdd}
-+ 5232.50n {vdd} 5232.55n 0 5236.50n 0 5236.55n {vdd})
-VD3    DIN3 0 pwl(0 0 4812.50n 0 4812.55n {vdd} 4824.50n {vdd} 4824.55n 0
-+ 4828.50n 0 4828.55n {vdd} 4832.50n {vdd} 4832.55n 0 4836.50n 0 4836.55n {vdd}
-+ 4840.50n {vdd} 4840.55n 0 4844.50n 0 4844.55n {vdd} 4860.50n {vdd} 4860.55n 0
-+ 4868.50n 0 4868.55n {vdd} 4872.50n {vdd} 4872.55n 0 4884.50n 0 4884.55n {vdd}
-+ 4888.50n {vdd} 4888.55n 0 4896.50n 0 4896.55n {vdd} 4904.50n {vdd} 4904.55n 0
-+ 4908.50n 0 4908.55n {vdd} 4912.50n {vdd} 4912.55n 0 4924.50n 0 4924.55n {vdd}
-+ 4928.50n {vdd} 4928.55n 0 4932.50n 0 4932.55n {vdd} 4944.50n {vdd} 4944.55n 0
-+ 4948.50n 0 4948.55n {vdd} 4952.50n {vdd} 4952.55n 0 4956.50n 0 4956.55n {vdd}
-+ 4964.50n {vdd} 4964.55n 0 4968.50n 0 4968.55n {vdd} 4976.50n {vdd} 4976.55n 0
-+ 4984.50n 0 4984.55n {vdd} 4988.50n {vdd} 4988.55n 0 4996.50n 0 4996.55n {vdd}
-+ 5000.50n {vdd} 5000.55n 0 5004.50n 0 5004.55n {vdd} 5008.50n {vdd} 5008.55n 0
-+ 5020.50n 0 5020.55n {vdd} 5036.50n {vdd} 5036.55n 0 5044.50n 0 5044.55n {vdd}
-+ 5048.50n {vdd} 5048.55n 0 5056.50n 0 5056.55n {vdd} 5060.50n {vdd} 5060.55n 0
-+ 5068.50n 0 5068.55n {vdd} 5084.50n {vdd} 5084.55n 0 5096.50n 0 5096.55n {vdd}
-+ 5100.50n {vdd} 5100.55n 0 5104.50n 0 5104.55n {vdd} 5108.50n {vdd} 5108.55n 0
-+ 5116.50n 0 5116.55n {vdd} 5120.50n {vdd} 5120.55n 0 5128.50n 0 5128.55n {vdd}
-+ 5136.50n {vdd} 5136.55n 0 5140.50n 0 5140.55n {vdd} 5148.50n {vdd} 5148.55n 0
-+ 5152.50n 0 5152.55n {vdd} 5156.50n {vdd} 5156.55n 0 5160.50n 0 5160.55n {vdd}
-+ 5172.50n {vdd} 5172.55n 0 5176.50n 0 5176.55n {vdd} 5180.50n {vdd} 5180.55n 0
-+ 5192.50n 0 5192.55n {vdd} 5196.50n {vdd} 5196.55n 0 5200.50n 0 5200.55n {vdd}
-+ 5208.50n {vdd} 5208.55n 0 5216.50n 0 5216.55n {vdd} 5220.50n {vdd} 5220.55n 0
-+ 5232.50n 0 5232.55n {vdd} 5236.50n {vdd} 5236.55n 0)
-VD2    DIN2 0 pwl(0 0 4804.50n 0 4804.55n {vdd} 4828.50n {vdd} 4828.55n 0
-+ 4836.50n 0 4836.55n {vdd} 4840.50n {vdd} 4840.55n 0 4848.50n 0 4848.55n {vdd}
-+ 4852.50n {vdd} 4852.55n 0 4860.50n 0 4860.55n {vdd} 4876.50n {vdd} 4876.55n 0
-+ 4880.50n 0 4880.55n {vdd} 4884.50n {vdd} 4884.55n 0 4892.50n 0 4892.55n {vdd}
-+ 4896.50n {vdd} 4896.55n 0 4908.50n 0 4908.55n {vdd} 4916.50n {vdd} 4916.55n 0
-+ 4928.50n 0 4928.55n {vdd} 4936.50n {vdd} 4936.55n 0 4940.50n 0 4940.55n {vdd}
-+ 4948.50n {vdd} 4948.55n 0 4956.50n 0 4956.55n {vdd} 4964.50n {vdd} 4964.55n 0
-+ 4968.50n 0 4968.55n {vdd} 4980.50n {vdd} 4980.55n 0 4984.50n 0 4984.55n {vdd}
-+ 4988.50n {vdd} 4988.55n 0 5000.50n 0 5000.55n {vdd} 5004.50n {vdd} 5004.55n 0
-+ 5012.50n 0 5012.55n {vdd} 5024.50n {vdd} 5024.55n 0 5028.50n 0 5028.55n {vdd}
-+ 5040.50n {vdd} 5040.55n 0 5044.50n 0 5044.55n {vdd} 5060.50n {vdd} 5060.55n 0
-+ 5064.50n 0 5064.55n {vdd} 5076.50n {vdd} 5076.55n 0 5080.50n 0 5080.55n {vdd}
-+ 5092.50n {vdd} 5092.55n 0 5100.50n 0 5100.55n {vdd} 5104.50n {vdd} 5104.55n 0
-+ 5116.50n 0 5116.55n {vdd} 5120.50n {vdd} 5120.55n 0 5124.50n 0 5124.55n {vdd}
-+ 5136.50n {vdd} 5136.55n 0 5140.50n 0 5140.55n {vdd} 5148.50n {vdd} 5148.55n 0
-+ 5156.50n 0 5156.55n {vdd} 5164.50n {vdd} 5164.55n 0 5168.50n 0 5168.55n {vdd}
-+ 5176.50n {vdd} 5176.55n 0 5188.50n 0 5188.55n {vdd} 5196.50n {vdd} 5196.55n 0
-+ 5208.50n 0 5208.55n {vdd} 5212.50n {vdd} 5212.55n 0 5220.50n 0 5220.55n {vdd}
-+ 5224.50n {vdd} 5224.55n 0 5228.50n 0 5228.55n {vdd})
-VD1    DIN1 0 pwl(0 0 4816.50n 0 4816.55n {vdd} 4832.50n {vdd} 4832.55n 0
-+ 4836.50n 0 4836.55n {vdd} 4844.50n {vdd} 4844.55n 0 4856.50n 0 4856.55n {vdd}
-+ 4876.50n {vdd} 4876.55n 0 4884.50n 0 4884.55n {vdd} 4892.50n {vdd} 4892.55n 0
-+ 4896.50n 0 4896.55n {vdd} 4900.50n {vdd} 4900.55n 0 4936.50n 0 4936.55n {vdd}
-+ 4940.50n {vdd} 4940.55n 0 4952.50n 0 4952.55n {vdd} 4956.50n {vdd} 4956.55n 0
-+ 4968.50n 0 4968.55n {vdd} 4972.50n {vdd} 4972.55n 0 4980.50n 0 4980.55n {vdd}
-+ 4988.50n {vdd} 4988.55n 0 5008.50n 0 5008.55n {vdd} 5024.50n {vdd} 5024.55n 0
-+ 5028.50n 0 5028.55n {vdd} 5032.50n {vdd} 5032.55n 0 5036.50n 0 5036.55n {vdd}
-+ 5040.50n {vdd} 5040.55n 0 5064.50n 0 5064.55n {vdd} 5068.50n {vdd} 5068.55n 0
-+ 5072.50n 0 5072.55n {vdd} 5076.50n {vdd} 5076.55n 0 5080.50n 0 5080.55n {vdd}
-+ 5096.50n {vdd} 5096.55n 0 5116.50n 0 5116.55n {vdd} 5124.50n {vdd} 5124.55n 0
-+ 5132.50n 0 5132.55n {vdd} 5136.50n {vdd} 5136.55n 0 5148.50n 0 5148.55n {vdd}
-+ 5152.50n {vdd} 5152.55n 0 5164.50n 0 5164.55n {vdd} 5168.50n {vdd} 5168.55n 0
-+ 5204.50n 0 5204.55n {vdd} 5208.50n {vdd} 5208.55n 0 5212.50n 0 5212.55n {vdd}
-+ 5220.50n {vdd} 5220.55n 0 5228.50n 0 5228.55n {vdd})
-VD0    DIN0 0 pwl(0 0 4804.50n 0 4804.55n {vdd} 4808.50n {vdd} 4808.55n 0
-+ 4812.50n 0 4812.55n {vdd} 4816.50n {vdd} 4816.55n 0 4820.50n 0 4820.55n {vdd}
-+ 4832.50n {vdd} 4832.55n 0 4836.50n 0 4836.55n {vdd} 4840.50n {vdd} 4840.55n 0
-+ 4844.50n 0 4844.55n {vdd} 4852.50n {vdd} 4852.55n 0 4856.50n 0 4856.55n {vdd}
-+ 4864.50n {vdd} 4864.55n 0 4884.50n 0 4884.55n {vdd} 4892.50n {vdd} 4892.55n 0
-+ 4896.50n 0 4896.55n {vdd} 4904.50n {vdd} 4904.55n 0 4912.50n 0 4912.55n {vdd}
-+ 4920.50n {vdd} 4920.55n 0 4924.50n 0 4924.55n {vdd} 4928.50n {vdd} 4928.55n 0
-+ 4936.50n 0 4936.55n {vdd} 4948.50n {vdd} 4948.55n 0 4952.50n 0 4952.55n {vdd}
-+ 4960.50n {vdd} 4960.55n 0 4964.50n 0 4964.55n {vdd} 4980.50n {vdd} 4980.55n 0
-+ 4988.50n 0 4988.55n {vdd} 4992.50n {vdd} 4992.55n 0 4996.50n 0 4996.55n {vdd}
-+ 5004.50n {vdd} 5004.55n 0 5008.50n 0 5008.55n {vdd} 5012.50n {vdd} 5012.55n 0
-+ 5028.50n 0 5028.55n {vdd} 5040.50n {vdd} 5040.55n 0 5044.50n 0 5044.55n {vdd}
-+ 5060.50n {vdd} 5060.55n 0 5064.50n 0 5064.55n {vdd} 5076.50n {vdd} 5076.55n 0
-+ 5092.50n 0 5092.55n {vdd} 5096.50n {vdd} 5096.55n 0 5100.50n 0 5100.55n {vdd}
-+ 5108.50n {vdd} 5108.55n 0 5112.50n 0 5112.55n {vdd} 5116.50n {vdd} 5116.55n 0
-+ 5124.50n 0 5124.55n {vdd} 5140.50n {vdd} 5140.55n 0 5144.50n 0 5144.55n {vdd}
-+ 5152.50n {vdd} 5152.55n 0 5156.50n 0 5156.55n {vdd} 5168.50n {vdd} 5168.55n 0
-+ 5176.50n 0 5176.55n {vdd} 5180.50n {vdd} 5180.55n 0 5184.50n 0 5184.55n {vdd}
-+ 5192.50n {vdd} 5192.55n 0 5200.50n 0 5200.55n {vdd} 5208.50n {vdd} 5208.55n 0
-+ 5212.50n 0 5212.55n {vdd} 5220.50n {vdd} 5220.55n 0)
+VD7    DIN7 0 pwl(0 {vdd} 2974.50n {vdd} 2974.55n 0 2994.50n 0 2994.55n {vdd}
++ 3018.50n {vdd} 3018.55n 0 3038.50n 0 3038.55n {vdd} 3062.50n {vdd} 3062.55n 0
++ 3082.50n 0 3082.55n {vdd} 3106.50n {vdd} 3106.55n 0 3126.50n 0 3126.55n {vdd}
++ 3146.50n {vdd} 3146.55n 0 3170.50n 0 3170.55n {vdd} 3190.50n {vdd} 3190.55n 0
++ 3214.50n 0 3214.55n {vdd} 3234.50n {vdd} 3234.55n 0 3258.50n 0 3258.55n {vdd}
++ 3278.50n {vdd} 3278.55n 0 3298.50n 0 3298.55n {vdd} 3322.50n {vdd} 3322.55n 0
++ 3342.50n 0 3342.55n {vdd} 3366.50n {vdd} 3366.55n 0 3386.50n 0 3386.55n {vdd})
+VD6    DIN6 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2970.50n {vdd} 2970.55n 0
++ 2974.50n 0 2974.55n {vdd} 2978.50n {vdd} 2978.55n 0 2990.50n 0 2990.55n {vdd}
++ 2994.50n {vdd} 2994.55n 0 2998.50n 0 2998.55n {vdd} 3014.50n {vdd} 3014.55n 0
++ 3018.50n 0 3018.55n {vdd} 3022.50n {vdd} 3022.55n 0 3034.50n 0 3034.55n {vdd}
++ 3038.50n {vdd} 3038.55n 0 3042.50n 0 3042.55n {vdd} 3058.50n {vdd} 3058.55n 0
++ 3062.50n 0 3062.55n {vdd} 3066.50n {vdd} 3066.55n 0 3078.50n 0 3078.55n {vdd}
++ 3082.50n {vdd} 3082.55n 0 3086.50n 0 3086.55n {vdd} 3102.50n {vdd} 3102.55n 0
++ 3122.50n 0 3122.55n {vdd} 3126.50n {vdd} 3126.55n 0 3130.50n 0 3130.55n {vdd}
++ 3150.50n {vdd} 3150.55n 0 3166.50n 0 3166.55n {vdd} 3170.50n {vdd} 3170.55n 0
++ 3174.50n 0 3174.55n {vdd} 3186.50n {vdd} 3186.55n 0 3190.50n 0 3190.55n {vdd}
++ 3194.50n {vdd} 3194.55n 0 3210.50n 0 3210.55n {vdd} 3214.50n {vdd} 3214.55n 0
++ 3218.50n 0 3218.55n {vdd} 3230.50n {vdd} 3230.55n 0 3234.50n 0 3234.55n {vdd}
++ 3238.50n {vdd} 3238.55n 0 3254.50n 0 3254.55n {vdd} 3274.50n {vdd} 3274.55n 0
++ 3278.50n 0 3278.55n {vdd} 3282.50n {vdd} 3282.55n 0 3302.50n 0 3302.55n {vdd}
++ 3318.50n {vdd} 3318.55n 0 3322.50n 0 3322.55n {vdd} 3326.50n {vdd} 3326.55n 0
++ 3338.50n 0 3338.55n {vdd} 3342.50n {vdd} 3342.55n 0 3346.50n 0 3346.55n {vdd}
++ 3362.50n {vdd} 3362.55n 0 3366.50n 0 3366.55n {vdd} 3370.50n {vdd} 3370.55n 0
++ 3382.50n 0 3382.55n {vdd} 3386.50n {vdd} 3386.55n 0)
+VD5    DIN5 0 pwl(0 0 2958.50n 0 2958.55n {vdd} 2966.50n {vdd} 2966.55n 0
++ 3002.50n 0 3002.55n {vdd} 3010.50n {vdd} 3010.55n 0 3046.50n 0 3046.55n {vdd}
++ 3054.50n {vdd} 3054.55n 0 3090.50n 0 3090.55n {vdd} 3098.50n {vdd} 3098.55n 0
++ 3106.50n 0 3106.55n {vdd} 3110.50n {vdd} 3110.55n 0 3126.50n 0 3126.55n {vdd}
++ 3142.50n {vdd} 3142.55n 0 3146.50n 0 3146.55n {vdd} 3154.50n {vdd} 3154.55n 0
++ 3162.50n 0 3162.55n {vdd} 3198.50n {vdd} 3198.55n 0 3206.50n 0 3206.55n {vdd}
++ 3242.50n {vdd} 3242.55n 0 3250.50n 0 3250.55n {vdd} 3258.50n {vdd} 3258.55n 0
++ 3262.50n 0 3262.55n {vdd} 3278.50n {vdd} 3278.55n 0 3294.50n 0 3294.55n {vdd}
++ 3298.50n {vdd} 3298.55n 0 3306.50n 0 3306.55n {vdd} 3314.50n {vdd} 3314.55n 0
++ 3350.50n 0 3350.55n {vdd} 3358.50n {vdd} 3358.55n 0)
+VD4    DIN4 0 pwl(0 0 2958.50n 0 2958.55n {vdd} 2982.50n {vdd} 2982.55n 0
++ 3002.50n 0 3002.55n {vdd} 3018.50n {vdd} 3018.55n 0 3022.50n 0 3022.55n {vdd}
++ 3026.50n {vdd} 3026.55n 0 3030.50n 0 3030.55n {vdd} 3034.50n {vdd} 3034.55n 0
++ 3038.50n 0 3038.55n {vdd} 3058.50n {vdd} 3058.55n 0 3066.50n 0 3066.55n {vdd}
++ 3070.50n {vdd} 3070.55n 0 3074.50n 0 3074.55n {vdd} 3098.50n {vdd} 3098.55n 0
++ 3106.50n 0 3106.55n {vdd} 3110.50n {vdd} 3110.55n 0 3118.50n 0 3118.55n {vdd}
++ 3126.50n {vdd} 3126.55n 0 3134.50n 0 3134.55n {vdd} 3142.50n {vdd} 3142.55n 0
++ 3146.50n 0 3146.55n {vdd} 3154.50n {vdd} 3154.55n 0 3178.50n 0 3178.55n {vdd}
++ 3182.50n {vdd} 3182.55n 0 3186.50n 0 3186.55n {vdd} 3194.50n {vdd} 3194.55n 0
++ 3210.50n 0 3210.55n {vdd} 3218.50n {vdd} 3218.55n 0 3222.50n 0 3222.55n {vdd}
++ 3226.50n {vdd} 3226.55n 0 3250.50n 0 3250.55n {vdd} 3258.50n {vdd} 3258.55n 0
++ 3262.50n 0 3262.55n {vdd} 3270.50n {vdd} 3270.55n 0 3278.50n 0 3278.55n {vdd}
++ 3286.50n {vdd} 3286.55n 0 3294.50n 0 3294.55n {vdd} 3298.50n {vdd} 3298.55n 0
++ 3306.50n 0 3306.55n {vdd} 3330.50n {vdd} 3330.55n 0 3334.50n 0 3334.55n {vdd}
++ 3338.50n {vdd} 3338.55n 0 3346.50n 0 3346.55n {vdd} 3366.50n {vdd} 3366.55n 0
++ 3370.50n 0 3370.55n {vdd} 3374.50n {vdd} 3374.55n 0 3378.50n 0 3378.55n {vdd}
++ 3382.50n {vdd} 3382.55n 0 3386.50n 0 3386.55n {vdd})
+VD3    DIN3 0 pwl(0 0 2962.50n 0 2962.55n {vdd} 2974.50n {vdd} 2974.55n 0
++ 2978.50n 0 2978.55n {vdd} 2982.50n {vdd} 2982.55n 0 2986.50n 0 2986.55n {vdd}
++ 2990.50n {vdd} 2990.55n 0 2994.50n 0 2994.55n {vdd} 3010.50n {vdd} 3010.55n 0
++ 3018.50n 0 3018.55n {vdd} 3022.50n {vdd} 3022.55n 0 3034.50n 0 3034.55n {vdd}
++ 3038.50n {vdd} 3038.55n 0 3046.50n 0 3046.55n {vdd} 3054.50n {vdd} 3054.55n 0
++ 3058.50n 0 3058.55n {vdd} 3062.50n {vdd} 3062.55n 0 3074.50n 0 3074.55n {vdd}
++ 3078.50n {vdd} 3078.55n 0 3082.50n 0 3082.55n {vdd} 3094.50n {vdd} 3094.55n 0
++ 3098.50n 0 3098.55n {vdd} 3102.50n {vdd} 3102.55n 0 3106.50n 0 3106.55n {vdd}
++ 3114.50n {vdd} 3114.55n 0 3118.50n 0 3118.55n {vdd} 3126.50n {vdd} 3126.55n 0
++ 3134.50n 0 3134.55n {vdd} 3138.50n {vdd} 3138.55n 0 3146.50n 0 3146.55n {vdd}
++ 3150.50n {vdd} 3150.55n 0 3154.50n 0 3154.55n {vdd} 3158.50n {vdd} 3158.55n 0
++ 3170.50n 0 3170.55n {vdd} 3186.50n {vdd} 3186.55n 0 3194.50n 0 3194.55n {vdd}
++ 3198.50n {vdd} 3198.55n 0 3206.50n 0 3206.55n {vdd} 3210.50n {vdd} 3210.55n 0
++ 3218.50n 0 3218.55n {vdd} 3234.50n {vdd} 3234.55n 0 3246.50n 0 3246.55n {vdd}
++ 3250.50n {vdd} 3250.55n 0 3254.50n 0 3254.55n {vdd} 3258.50n {vdd} 3258.55n 0
++ 3266.50n 0 3266.55n {vdd} 3270.50n {vdd} 3270.55n 0 3278.50n 0 3278.55n {vdd}
++ 3286.50n {vdd} 3286.55n 0 3290.50n 0 3290.55n {vdd} 3298.50n {vdd} 3298.55n 0
++ 3302.50n 0 3302.55n {vdd} 3306.50n {vdd} 3306.55n 0 3310.50n 0 3310.55n {vdd}
++ 3322.50n {vdd} 3322.55n 0 3326.50n 0 3326.55n {vdd} 3330.50n {vdd} 3330.55n 0
++ 3342.50n 0 3342.55n {vdd} 3346.50n {vdd} 3346.55n 0 3350.50n 0 3350.55n {vdd}
++ 3358.50n {vdd} 3358.55n 0 3366.50n 0 3366.55n {vdd} 3370.50n {vdd} 3370.55n 0
++ 3382.50n 0 3382.55n {vdd} 3386.50n {vdd} 3386.55n 0)
+VD2    DIN2 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2978.50n {vdd} 2978.55n 0
++ 2986.50n 0 2986.55n {vdd} 2990.50n {vdd} 2990.55n 0 2998.50n 0 2998.55n {vdd}
++ 3002.50n {vdd} 3002.55n 0 3010.50n 0 3010.55n {vdd} 3026.50n {vdd} 3026.55n 0
++ 3030.50n 0 3030.55n {vdd} 3034.50n {vdd} 3034.55n 0 3042.50n 0 3042.55n {vdd}
++ 3046.50n {vdd} 3046.55n 0 3058.50n 0 3058.55n {vdd} 3066.50n {vdd} 3066.55n 0
++ 3078.50n 0 3078.55n {vdd} 3086.50n {vdd} 3086.55n 0 3090.50n 0 3090.55n {vdd}
++ 3098.50n {vdd} 3098.55n 0 3106.50n 0 3106.55n {vdd} 3114.50n {vdd} 3114.55n 0
++ 3118.50n 0 3118.55n {vdd} 3130.50n {vdd} 3130.55n 0 3134.50n 0 3134.55n {vdd}
++ 3138.50n {vdd} 3138.55n 0 3150.50n 0 3150.55n {vdd} 3154.50n {vdd} 3154.55n 0
++ 3162.50n 0 3162.55n {vdd} 3174.50n {vdd} 3174.55n 0 3178.50n 0 3178.55n {vdd}
++ 3190.50n {vdd} 3190.55n 0 3194.50n 0 3194.55n {vdd} 3210.50n {vdd} 3210.55n 0
++ 3214.50n 0 3214.55n {vdd} 3226.50n {vdd} 3226.55n 0 3230.50n 0 3230.55n {vdd}
++ 3242.50n {vdd} 3242.55n 0 3250.50n 0 3250.55n {vdd} 3254.50n {vdd} 3254.55n 0
++ 3266.50n 0 3266.55n {vdd} 3270.50n {vdd} 3270.55n 0 3274.50n 0 3274.55n {vdd}
++ 3286.50n {vdd} 3286.55n 0 3290.50n 0 3290.55n {vdd} 3298.50n {vdd} 3298.55n 0
++ 3306.50n 0 3306.55n {vdd} 3314.50n {vdd} 3314.55n 0 3318.50n 0 3318.55n {vdd}
++ 3326.50n {vdd} 3326.55n 0 3338.50n 0 3338.55n {vdd} 3346.50n {vdd} 3346.55n 0
++ 3358.50n 0 3358.55n {vdd} 3362.50n {vdd} 3362.55n 0 3370.50n 0 3370.55n {vdd}
++ 3374.50n {vdd} 3374.55n 0 3378.50n 0 3378.55n {vdd})
+VD1    DIN1 0 pwl(0 0 2966.50n 0 2966.55n {vdd} 2982.50n {vdd} 2982.55n 0
++ 2986.50n 0 2986.55n {vdd} 2994.50n {vdd} 2994.55n 0 3006.50n 0 3006.55n {vdd}
++ 3026.50n {vdd} 3026.55n 0 3034.50n 0 3034.55n {vdd} 3042.50n {vdd} 3042.55n 0
++ 3046.50n 0 3046.55n {vdd} 3050.50n {vdd} 3050.55n 0 3086.50n 0 3086.55n {vdd}
++ 3090.50n {vdd} 3090.55n 0 3102.50n 0 3102.55n {vdd} 3106.50n {vdd} 3106.55n 0
++ 3118.50n 0 3118.55n {vdd} 3122.50n {vdd} 3122.55n 0 3130.50n 0 3130.55n {vdd}
++ 3138.50n {vdd} 3138.55n 0 3158.50n 0 3158.55n {vdd} 3174.50n {vdd} 3174.55n 0
++ 3178.50n 0 3178.55n {vdd} 3182.50n {vdd} 3182.55n 0 3186.50n 0 3186.55n {vdd}
++ 3190.50n {vdd} 3190.55n 0 3214.50n 0 3214.55n {vdd} 3218.50n {vdd} 3218.55n 0
++ 3222.50n 0 3222.55n {vdd} 3226.50n {vdd} 3226.55n 0 3230.50n 0 3230.55n {vdd}
++ 3246.50n {vdd} 3246.55n 0 3266.50n 0 3266.55n {vdd} 3274.50n {vdd} 3274.55n 0
++ 3282.50n 0 3282.55n {vdd} 3286.50n {vdd} 3286.55n 0 3298.50n 0 3298.55n {vdd}
++ 3302.50n {vdd} 3302.55n 0 3314.50n 0 3314.55n {vdd} 3318.50n {vdd} 3318.55n 0
++ 3354.50n 0 3354.55n {vdd} 3358.50n {vdd} 3358.55n 0 3362.50n 0 3362.55n {vdd}
++ 3370.50n {vdd} 3370.55n 0 3378.50n 0 3378.55n {vdd})
+VD0    DIN0 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2958.50n {vdd} 2958.55n 0
++ 2962.50n 0 2962.55n {vdd} 2966.50n {vdd} 2966.55n 0 2970.50n 0 2970.55n {vdd}
++ 2982.50n {vdd} 2982.55n 0 2986.50n 0 2986.55n {vdd} 2990.50n {vdd} 2990.55n 0
++ 2994.50n 0 2994.55n {vdd} 3002.50n {vdd} 3002.55n 0 3006.50n 0 3006.55n {vdd}
++ 3014.50n {vdd} 3014.55n 0 3034.50n 0 3034.55n {vdd} 3042.50n {vdd} 3042.55n 0
++ 3046.50n 0 3046.55n {vdd} 3054.50n {vdd} 3054.55n 0 3062.50n 0 3062.55n {vdd}
++ 3070.50n {vdd} 3070.55n 0 3074.50n 0 3074.55n {vdd} 3078.50n {vdd} 3078.55n 0
++ 3086.50n 0 3086.55n {vdd} 3098.50n {vdd} 3098.55n 0 3102.50n 0 3102.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3114.50n 0 3114.55n {vdd} 3130.50n {vdd} 3130.55n 0
++ 3138.50n 0 3138.55n {vdd} 3142.50n {vdd} 3142.55n 0 3146.50n 0 3146.55n {vdd}
++ 3154.50n {vdd} 3154.55n 0 3158.50n 0 3158.55n {vdd} 3162.50n {vdd} 3162.55n 0
++ 3178.50n 0 3178.55n {vdd} 3190.50n {vdd} 3190.55n 0 3194.50n 0 3194.55n {vdd}
++ 3210.50n {vdd} 3210.55n 0 3214.50n 0 3214.55n {vdd} 3226.50n {vdd} 3226.55n 0
++ 3242.50n 0 3242.55n {vdd} 3246.50n {vdd} 3246.55n 0 3250.50n 0 3250.55n {vdd}
++ 3258.50n {vdd} 3258.55n 0 3262.50n 0 3262.55n {vdd} 3266.50n {vdd} 3266.55n 0
++ 3274.50n 0 3274.55n {vdd} 3290.50n {vdd} 3290.55n 0 3294.50n 0 3294.55n {vdd}
++ 3302.50n {vdd} 3302.55n 0 3306.50n 0 3306.55n {vdd} 3318.50n {vdd} 3318.55n 0
++ 3326.50n 0 3326.55n {vdd} 3330.50n {vdd} 3330.55n 0 3334.50n 0 3334.55n {vdd}
++ 3342.50n {vdd} 3342.55n 0 3350.50n 0 3350.55n {vdd} 3358.50n {vdd} 3358.55n 0
++ 3362.50n 0 3362.55n {vdd} 3370.50n {vdd} 3370.55n 0)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) i(vvdd) i(vvdda) v(vdd) v(vdda)
-tran 20p 5245n 4790n 100p
+tran 20p 3395n 2940n 500p
 
 let ioutp = i(vip)
 let ioutn = i(vin)

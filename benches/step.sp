@@ -21,23 +21,32 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 0 4880.5n 0 4880.55n {vdd} 4920.5n {vdd} 4920.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD6    DIN6 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD5    DIN5 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD4    DIN4 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD3    DIN3 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD2    DIN2 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD1    DIN1 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
-VD0    DIN0 0 pwl(0 {vdd} 4880.5n {vdd} 4880.55n 0 4920.5n 0 4920.55n {vdd} 4960.5n {vdd} 4960.55n 0 5060.5n 0 5060.55n {vdd} 5160.5n {vdd} 5160.55n 0)
+VD7    DIN7 0 pwl(0 0 3030.50n 0 3030.55n {vdd} 3070.50n {vdd} 3070.55n 0
++ 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD6    DIN6 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD5    DIN5 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD4    DIN4 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD3    DIN3 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD2    DIN2 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD1    DIN1 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
+VD0    DIN0 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
++ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) v(xdac.vl) v(xdac.xcell8.vcs) v(xdac.xcell1.dp) v(xdac.xcell1.dn)
-tran 20p 5262n 4850n 100p
+tran 20p 3420n 3000n 500p
 
 let dp = v(xdac.xcell1.dp)
 let dn = v(xdac.xcell1.dn)

@@ -10,7 +10,7 @@ zout: single-ended output impedance at full scale
 * ------------------------------------------------------------------------------
 * Outputs: OUTP held and stepped, OUTN into its normal load
 * ------------------------------------------------------------------------------
-VHOLD  HOLD 0 pwl(0 1.5 4800n 1.5 4800.1n 1.55)
+VHOLD  HOLD 0 pwl(0 1.5 2950n 1.5 2950.1n 1.55)
 VIP    HOLD OUTP 0
 VIN    VDDA LOADN 0
 RLN    LOADN OUTN 25
@@ -30,11 +30,12 @@ VD0    DIN0 0 {vdd}
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) i(vip) i(vin)
-tran 20p 4830n 4760n 100p
+tran 20p 2980n 2910n 500p
 
 let ioutp = i(vip)
 let ioutn = i(vin)

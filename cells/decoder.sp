@@ -1,9 +1,6 @@
 * ==============================================================================
 * decoder.sp  input register and row-column thermometer decoder
 * ==============================================================================
-* Kit standard cells at transistor level. Every path from a flip-flop to an
-* output is one two-input gate and one a21o, so unary and binary outputs settle
-* together.
 
 .subckt decoder D7 D6 D5 D4 D3 D2 D1 D0 CLK RSTN
 + U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
@@ -61,6 +58,8 @@ xunit15  U15  R3  C3  LO  VDD VSS sg13g2_a21o_1
 * ------------------------------------------------------------------------------
 * Binary path, matched to the unary gates
 * ------------------------------------------------------------------------------
+* Every path from a flip-flop to an output is one two-input gate and one a21o,
+* so unary and binary outputs settle together.
 xbin3    E3   Q3  HI  VDD VSS sg13g2_and2_1
 xbin2    E2   Q2  HI  VDD VSS sg13g2_and2_1
 xbin1    E1   Q1  HI  VDD VSS sg13g2_and2_1

@@ -5,7 +5,7 @@
 
 module calseq #(
     parameter int UNARY      = 15,
-    parameter int WAIT_STEPS = 32     // steps of 32 ns for the bias to settle after reset
+    parameter int WAIT_STEPS = 64     // steps of 16 ns for the bias to settle after reset
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -39,18 +39,18 @@ module calseq #(
     // --------------------------------------------------------------------------
     // Step timing
     // --------------------------------------------------------------------------
-    // One calibration step is eight CLK periods. The comparator clock rises
-    // at phase 4 and the decision is taken at phase 7, so a trim change has
-    // 16 ns to settle before the comparator evaluates.
-    logic [2:0] phase;
+    // One calibration step is four CLK periods. The comparator clock rises
+    // at phase 2 and the decision is taken at the end of phase 3, so a trim
+    // change has 8 ns to settle before the comparator evaluates.
+    logic [1:0] phase;
     logic       step_end;
 
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n) phase <= '0;
-        else          phase <= phase + 3'd1;
+        else          phase <= phase + 2'd1;
     end
 
-    assign step_end = (phase == 3'd7);
+    assign step_end = (phase == 2'd3);
 
     // --------------------------------------------------------------------------
     // Sequence state
@@ -60,7 +60,7 @@ module calseq #(
     } state_t;
 
     state_t     state;
-    logic [5:0] wait_count;
+    logic [6:0] wait_count;
     logic [4:0] unit;           // 0: reference, 1..UNARY: unary cell unit-1
     logic [2:0] bit_index;
     logic [4:0] code;
@@ -99,8 +99,8 @@ module calseq #(
         end else if (step_end) begin
             case (state)
                 WAIT: begin
-                    wait_count <= wait_count + 6'd1;
-                    if (wait_count == 6'(WAIT_STEPS - 1)) begin
+                    wait_count <= wait_count + 7'd1;
+                    if (wait_count == 7'(WAIT_STEPS - 1)) begin
                         state  <= SELECT;
                         cmp_en <= 1'b1;
                     end
@@ -174,8 +174,8 @@ module calseq #(
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n)        cmp_clk <= 1'b0;
         else if (!cmp_en)    cmp_clk <= 1'b0;
-        else if (phase == 3) cmp_clk <= (state == SEARCH);
-        else if (phase == 7) cmp_clk <= 1'b0;
+        else if (phase == 2'd1) cmp_clk <= (state == SEARCH);
+        else if (phase == 2'd3) cmp_clk <= 1'b0;
     end
 
     // --------------------------------------------------------------------------

@@ -9,10 +9,13 @@ import sys
 import numpy as np
 import pytest
 
-import meas
-from meas import MeasError, Record
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import meas  # noqa: E402
+from meas import MeasError, Record  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 
 PERIOD = 4e-9

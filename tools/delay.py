@@ -16,19 +16,20 @@ PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 STDCELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-DRIVER = os.path.join(ROOT, "cells", "driver.sp")
+CELLS = [os.path.join(ROOT, "cells", name + ".sp") for name in ("driver", "steer", "bias")]
 COMMAND = "python3 tools/delay.py"
 
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
+# vl is the low rail that the bias generator gives at each corner.
 CORNERS = {
-    "tt":      dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.20, temp=27,  vl=0.45),
-    "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=-40, vl=0.48),
-    "ff_hot":  dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=85,  vl=0.70),
+    "tt":      dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.20, vdda=3.30, temp=27,  vl=0.55),
+    "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, vdda=2.97, temp=-40, vl=0.35),
+    "ff_hot":  dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, vdda=3.63, temp=85,  vl=0.75),
 }
 LOADS_FF = [2, 5, 10, 20]
-SWITCH_W_UM = [2, 4, 8]
+CELL_WEIGHTS = [1, 2, 4, 8, 16]
 
 # cell, arc name, input pin, side pins held at a level, output pin
 GATES = [
@@ -55,7 +56,7 @@ def header(corner):
         f".lib {MODELS}/cornerRES.lib {c['res']}",
         f".lib {MODELS}/cornerCAP.lib {c['cap']}",
         f".include {STDCELLS}",
-        f".param vdd={c['vdd']} vl={c['vl']}",
+        f".param vdd={c['vdd']} vdda={c['vdda']} vl={c['vl']}",
         f".temp {c['temp']}",
         ".options method=gear reltol=1e-4",
     ])
@@ -119,12 +120,14 @@ def flop_deck(corner):
     lines = ["delay of sg13g2_dfrbp_1 CLK to Q", header(corner),
              "vdd vdd 0 {vdd}",
              "vclk clk 0 pulse(0 {vdd} 1n 60p 60p 1.94n 4n)",
-             "vdat dat 0 pulse(0 {vdd} 0 60p 60p 3.94n 8n)"]
+             "vdat dat 0 pulse(0 {vdd} 0 60p 60p 3.94n 8n)",
+             "vrst rst 0 pwl(0 0 0.4n 0 0.46n {vdd})"]
     meas = []
     for n, load in enumerate(LOADS_FF):
         lines.append(f"xbuf{n} ckb{n} clk vdd 0 sg13g2_inv_1")
         lines.append(f"xin{n} in{n} ckb{n} vdd 0 sg13g2_inv_1")
-        lines.append(f"xff{n} out{n} qn{n} in{n} dat vdd vdd 0 sg13g2_dfrbp_1")
+        # a reset pulse first, because the operating point can leave Q high
+        lines.append(f"xff{n} out{n} qn{n} in{n} dat rst vdd 0 sg13g2_dfrbp_1")
         lines.append(f"cl{n} out{n} 0 {load}f")
         # D is high at the first CLK rise and low at the second
         meas += [
@@ -162,23 +165,25 @@ def stdcell_rows():
 # ------------------------------------------------------------------------------
 # Driver
 # ------------------------------------------------------------------------------
-def driver_deck(corner, width_um):
+def driver_deck(corner, weight):
     vl = CORNERS[corner]["vl"]
-    lines = [f"driver edges into a {width_um} um switch", header(corner),
-             f".include {DRIVER}",
-             "vdd vdd 0 {vdd}",
-             "vvl vlsrc 0 {vl}", "rvl vlsrc vl 1", "cvl vl 0 50p",
-             "vclk clksrc 0 pulse(0 {vdd} 2n 60p 60p 1.94n 4n)", "rclk clksrc clk 100",
-             "vd dsrc 0 pulse(0 {vdd} 2.5n 60p 60p 3.94n 8n)", "rd dsrc d 100",
-             "xdut d clk 0 gp gn vl vdd 0 driver",
-             "vsrc src 0 {vl+0.15}", "vdrn drn 0 {vl+0.35}",
-             f"xswp drn gp src 0 sg13_lv_nmos w={width_um}u l=0.13u ng=1",
-             f"xswn drn gn src 0 sg13_lv_nmos w={width_um}u l=0.13u ng=1",
-             ".control", "set num_threads=1", "tran 2p 10n",
-             "let vdd = vecmax(v(vdd))",
-             f"let lo = {vl} + 0.1*(vdd - {vl})",
-             f"let hi = {vl} + 0.9*(vdd - {vl})",
-             "let mid = 0.5*vdd"]
+    lines = [f"driver edges into a steering cell of {weight} LSB", header(corner)]
+    lines += [f".include {path}" for path in CELLS]
+    lines += ["vdd vdd 0 {vdd}", "vdda vdda 0 {vdda}",
+              "vvl vlsrc 0 {vl}", "rvl vlsrc vl 1", "cvl vl 0 50p",
+              "iref vdda iref 20u",
+              "xbias iref vbn vbc vboc vbk vlbias vdda vdd 0 bias",
+              "vclk clksrc 0 pulse(0 {vdd} 2n 60p 60p 1.94n 4n)", "rclk clksrc clk 100",
+              "vd dsrc 0 pulse(0 {vdd} 2.5n 60p 60p 3.94n 8n)", "rd dsrc d 100",
+              "xdut d clk 0 gp gn vl vdd 0 driver"]
+    lines += [f"xu{k} src vbn 0 0 sg13_hv_nmos w=6u l=1.35u" for k in range(weight)]
+    lines += [f"xcell src gp gn 0 cal outp outn vbc vboc vbk 0 steer n={weight}",
+              "rcal vdd cal 1.65k", "routp vdda outp 25", "routn vdda outn 25",
+              ".control", "set num_threads=1", "save clk gp gn vdd", "tran 2p 10n",
+              "let vdd = vecmax(v(vdd))",
+              f"let lo = {vl} + 0.1*(vdd - {vl})",
+              f"let hi = {vl} + 0.9*(vdd - {vl})",
+              "let mid = 0.5*vdd"]
     for n, (td, up, down) in enumerate([(3.9, "gp", "gn"), (7.9, "gn", "gp")]):
         lines += [
             f"meas tran tc{n} when v(clk)=$&mid fall=1 td={td - 0.4}n",
@@ -196,14 +201,14 @@ def driver_deck(corner, width_um):
 def driver_rows():
     rows = []
     for corner in CORNERS:
-        for width in SWITCH_W_UM:
-            figures = run_deck(driver_deck(corner, width))
+        for weight in CELL_WEIGHTS:
+            figures = run_deck(driver_deck(corner, weight))
             for n, edge in enumerate(["GP rise", "GP fall"]):
                 dl, vx, rs, fs = need(figures, [f"dl{n}", f"vx{n}", f"rs{n}", f"fs{n}"])
-                rows.append([corner, CORNERS[corner]["vl"], width, edge,
+                rows.append([corner, CORNERS[corner]["vl"], weight, edge,
                              round(1e12 * dl, 1), round(vx, 3),
                              round(1e12 * rs, 1), round(1e12 * fs, 1)])
-            print(f"driver {corner} W {width} um: done", flush=True)
+            print(f"driver {corner} {weight} LSB: done", flush=True)
     return rows
 
 
@@ -221,9 +226,11 @@ def write_table(path, columns, rows):
 
 def main():
     stdcell = stdcell_rows()
+    # A delay outside this range means the output did not switch on the
+    # measured edge.
     delays = np.array([row[4:6] for row in stdcell])
-    if not np.all(delays > 0):
-        sys.exit("delay.py: a gate delay is not positive")
+    if not np.all((delays > 0) & (delays < 1000)):
+        sys.exit("delay.py: a gate delay is outside 0 to 1000 ps")
     write_table(os.path.join(ROOT, "tables", "delay_stdcell.csv"),
                 ["cell", "arc", "corner", "load_ff",
                  "delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps"],
@@ -231,7 +238,7 @@ def main():
 
     driver = driver_rows()
     write_table(os.path.join(ROOT, "tables", "delay_driver.csv"),
-                ["corner", "vl_v", "switch_w_um", "edge",
+                ["corner", "vl_v", "cell_lsb", "edge",
                  "clk_to_cross_ps", "cross_v", "rise_ps", "fall_ps"],
                 driver)
 

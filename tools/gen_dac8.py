@@ -14,7 +14,7 @@ BINARY = [8, 4, 2, 1]
 # Wire loads, fF, from route lengths across a 110 um x 120 um array at about
 # 0.2 fF/um on Metal2 and Metal3
 WIRE_FF = {
-    "OUTP": 120, "OUTN": 120, "CALA": 60, "CALB": 20, "CLK": 80, "VL": 60,
+    "OUTP": 120, "OUTN": 120, "CALA": 60, "CALB": 20, "CLK": 10, "DCLK": 80, "VL": 60,
     "VBN": 60, "VBC": 60, "VBOC": 60, "VBK": 60, "SOURCE": 10, "GATE": 6,
 }
 
@@ -64,17 +64,24 @@ def netlist():
     array_ports += [f"B{bit}S" for bit in range(3, -1, -1)] + ["BXS", "VBN", "VSS"]
     out += wrap(array_ports + ["csarray"], "xarray")
 
+    out += ruled("Data-path clock gate")
+    out.append("* The decoder and the drivers get no clock until the data path leaves reset,")
+    out.append("* so calibration runs with the data path quiet. DRSTN rises on a CLK fall, and")
+    out.append("* the gate's latch passes the next rise.")
+    out.append("xclockgate GCLK CLK DRSTN VDD VSS sg13g2_lgcp_1")
+    out.append("xclockbuf DCLK GCLK VDD VSS sg13g2_buf_16")
+
     out += ruled("Decoder")
-    decoder_ports = ([f"D{bit}" for bit in range(7, -1, -1)] + ["CLK", "DRSTN"]
+    decoder_ports = ([f"D{bit}" for bit in range(7, -1, -1)] + ["DCLK", "DRSTN"]
                      + [f"TH{k}" for k in range(1, UNARY + 1)]
                      + [f"BB{bit}" for bit in range(3, -1, -1)] + ["VDD", "VSS", "decoder"])
     out += wrap(decoder_ports, "xdecoder")
 
     out += ruled("Switch drivers")
     for k in range(1, UNARY + 1):
-        out.append(f"xdriver{k} TH{k} CLK PARK{k} GPU{k} GNU{k} VL VDD VSS driver")
+        out.append(f"xdriver{k} TH{k} DCLK PARK{k} GPU{k} GNU{k} VL VDD VSS driver")
     for bit in range(3, -1, -1):
-        out.append(f"xdriverb{bit} BB{bit} CLK PARKB GPB{bit} GNB{bit} VL VDD VSS driver")
+        out.append(f"xdriverb{bit} BB{bit} DCLK PARKB GPB{bit} GNB{bit} VL VDD VSS driver")
 
     out += ruled("Unary cells and their trims")
     for k in range(1, UNARY + 1):
@@ -103,7 +110,7 @@ def netlist():
     out.append("xcomparator CALA CALB CMPCLK CMPEN CMPOUT VDD VSS comparator")
 
     out += ruled("Wire loads")
-    for net in ["OUTP", "OUTN", "CALA", "CALB", "CLK", "VL", "VBN", "VBC", "VBOC", "VBK"]:
+    for net in ["OUTP", "OUTN", "CALA", "CALB", "CLK", "DCLK", "VL", "VBN", "VBC", "VBOC", "VBK"]:
         out.append(f"xwire_{net.lower()} {net} VSS cparasitic c={WIRE_FF[net]}f")
     for k in range(1, UNARY + 1):
         out.append(f"xwire_u{k}s U{k}S VSS cparasitic c={WIRE_FF['SOURCE']}f")
