@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# calibrate.py  transistor calibration, ramp and static staircase of dac8
+# calibrate.py  transistor calibration and 250 MS/s ramp of dac8
 # ==============================================================================
 """Command bench: one transient of the whole DAC, then its figures.
 
 Reset is released, the sequencer trims the reference and the 15 unary cells
 through the transistor comparator, and after CAL_DONE the DAC plays a
-250 MS/s ramp and a 256-code staircase. The trim codes, the per-cell
-currents and the comparator offset are read at the end of the same run.
+250 MS/s ramp and holds code 255. The trim codes, the per-cell currents and
+the comparator offset are read at the end of the same run.
+
+INL and DNL are the worse of two readings of the same die: the ramp with each
+code sampled at the end of its period, and the static transfer summed from the
+per-cell currents. A staircase settled to 0.01 LSB is not run, for its CPU time.
 """
 
 import os
@@ -23,16 +27,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.clock import check_cal_done, timing          # noqa: E402
-from meas.record import MeasError, Record, load        # noqa: E402
-from meas.static import function_error, linearity, ramp_samples, staircase_levels  # noqa: E402
+from meas.record import MeasError, load                # noqa: E402
+from meas.static import function_error, linearity, ramp_samples  # noqa: E402
 
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 PERIOD_NS = 4.0
 RAMP_START_NS = 2950.5
-STAIR_HOLD_NS = 8.0
-STAIR_GAP_NS = 40.0
-TAIL_NS = 8.0
+HOLD_NS = 40.0
 EDGE_NS = 0.05
 
 
@@ -42,10 +44,8 @@ EDGE_NS = 0.05
 def schedule():
     """(time in ns, code) of every data change after CAL_DONE."""
     events = [(RAMP_START_NS + PERIOD_NS * code, code) for code in range(256)]
-    stair_start = RAMP_START_NS + PERIOD_NS * 256 + STAIR_GAP_NS
-    events += [(stair_start + STAIR_HOLD_NS * code, code) for code in range(256)]
-    stop = stair_start + STAIR_HOLD_NS * 256 + TAIL_NS
-    return events, stair_start, stop
+    stop = RAMP_START_NS + PERIOD_NS * 255 + HOLD_NS
+    return events, stop
 
 
 def data_sources(events):
@@ -110,15 +110,15 @@ def harness_text():
 
 
 def deck(header, netlist, stop_ns, read_ns):
-    events, _, _ = schedule()
-    lines = ["calibrate: transistor calibration, ramp and staircase of dac8",
+    events, _ = schedule()
+    lines = ["calibrate: transistor calibration and ramp of dac8",
              f".include {header}",
              f".include {netlist}",
              harness_text(),
-             "VIP VDDA LOADP 0",
+             "VIP AVDD LOADP 0",
              "RLP LOADP OUTP 25",
              "CLP OUTP 0 1p",
-             "VIN VDDA LOADN 0",
+             "VIN AVDD LOADN 0",
              "RLN LOADN OUTN 25",
              "CLN OUTN 0 1p"]
     lines += data_sources(events)
@@ -169,12 +169,6 @@ def codes_from(levels, vdd):
     return unary, int("".join("1" if b else "0" for b in bits), 2)
 
 
-def split(record, start, stop):
-    inside = (record.t >= start) & (record.t <= stop)
-    return Record({name: values[inside] for name, values in record.columns.items()},
-                  source=f"{record.source}[{start * 1e9:.0f}:{stop * 1e9:.0f} ns]")
-
-
 def static_levels(cells, binary, bx):
     """Differential output of every code from per-cell currents (A)."""
     total = sum(cells) + sum(binary) + bx
@@ -192,16 +186,12 @@ def figures(directory, vdd):
     measures = read_measures(log, names)
     unary_codes, ref_code = codes_from(measures, vdd)
 
-    record = load(directory / "record.txt")
-    events, stair_start, _ = schedule()
-    ramp_stop = (RAMP_START_NS + PERIOD_NS * 256 + 10) * 1e-9
-    ramp = split(record, record.start, ramp_stop)
-    stair = split(record, (stair_start - 10) * 1e-9, record.end)
-
+    ramp = load(directory / "record.txt")
     clock = timing(ramp)
     check_cal_done(ramp, clock.threshold, clock.runs[0].rise)
-    function, _ = function_error(ramp_samples(ramp))
-    result = linearity(staircase_levels(stair))
+    samples = ramp_samples(ramp)
+    function, _ = function_error(samples)
+    sampled = linearity(samples)
 
     # per-cell currents at the end of the run, code 255
     cells = [measures[f"i_cell{k}"] for k in range(1, UNARY + 1)]
@@ -212,12 +202,15 @@ def figures(directory, vdd):
 
     # Before calibration every unary cell sits at code 8: its own 1 LSB trim
     # source alone. The trim switch currents give what the search added.
+    # The trim switch conducts from the cell's source node to the trim source,
+    # so its drain current is negative; its size is what counts.
     untrimmed = []
     for k, (current, code) in enumerate(zip(cells, unary_codes), start=1):
-        added = sum(measures[f"i_trim{k}_{bit}"] for bit in range(4) if (code >> bit) & 1)
-        one = measures[f"i_trim{k}_3"] if code & 8 else unit
+        added = sum(abs(measures[f"i_trim{k}_{bit}"]) for bit in range(4) if (code >> bit) & 1)
+        one = abs(measures[f"i_trim{k}_3"]) if code & 8 else unit
         untrimmed.append(current - added + one)
     before = linearity(static_levels(untrimmed, binary, bx))
+    summed = linearity(static_levels(cells, binary, bx))
 
     # The search leaves the reference at B + 1 - d, a code below its final one,
     # within one eighth of a LSB, so d is read to +/- 1/16 LSB.
@@ -229,8 +222,12 @@ def figures(directory, vdd):
            ("ref_code", ref_code)]
     out += [(f"trim_code_{k}", code) for k, code in enumerate(unary_codes, start=1)]
     out += [("offset_lsb", offset),
-            ("inl_lsb", result.inl_max),
-            ("dnl_lsb", result.dnl_max),
+            ("inl_lsb", max(sampled.inl_max, summed.inl_max)),
+            ("dnl_lsb", max(sampled.dnl_max, summed.dnl_max)),
+            ("inl_ramp_lsb", sampled.inl_max),
+            ("dnl_ramp_lsb", sampled.dnl_max),
+            ("inl_cells_lsb", summed.inl_max),
+            ("dnl_cells_lsb", summed.dnl_max),
             ("inl_uncalibrated_lsb", before.inl_max),
             ("dnl_uncalibrated_lsb", before.dnl_max),
             ("function_error_lsb", function),
@@ -257,7 +254,7 @@ def main():
 
     calseq = (ROOT / "benches" / "calseq.inc").read_text().replace("$ROOT", str(ROOT))
     (directory / "calseq.inc").write_text(calseq)
-    _, _, stop = schedule()
+    _, stop = schedule()
     (directory / "calibrate.sp").write_text(deck(header, netlist, stop, stop - 1.0))
 
     run = subprocess.run(["ngspice", "-b", "calibrate.sp"], cwd=directory,

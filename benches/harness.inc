@@ -11,11 +11,14 @@
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-VVDD   VDD  0 {vdd}
-VVDDA  VDDA 0 {vdda}
+* The supply nets are named DVDD and AVDD: on the long dac8 instance line,
+* ngspice replaced nets named VDD and VDDA by the parameters {vdd} and {vdda},
+* which left the whole macro unpowered.
+VDVDD  DVDD  0 {vdd}
+VAVDD  AVDD 0 {vdda}
 * IREF from a bench source with a 10 Mohm output resistance
-IIREF  VDDA IREF 20u
-RIREF  VDDA IREF 10Meg
+IIREF  AVDD IREF 20u
+RIREF  AVDD IREF 10Meg
 
 * ------------------------------------------------------------------------------
 * Clock and reset, 50 ps edges through 50 ohm
@@ -48,7 +51,7 @@ XDAC   CLK D7 D6 D5 D4 D3 D2 D1 D0 DRSTN IREF OUTP OUTN
 + T5_3 T5_2 T5_1 T5_0 T6_3 T6_2 T6_1 T6_0 T7_3 T7_2 T7_1 T7_0 T8_3 T8_2 T8_1 T8_0
 + T9_3 T9_2 T9_1 T9_0 T10_3 T10_2 T10_1 T10_0 T11_3 T11_2 T11_1 T11_0 T12_3 T12_2 T12_1 T12_0
 + T13_3 T13_2 T13_1 T13_0 T14_3 T14_2 T14_1 T14_0 T15_3 T15_2 T15_1 T15_0
-+ TR4 TR3 TR2 TR1 TR0 CMPCLK CMPEN CMPOUT VDDA VDD 0 dac8
++ TR4 TR3 TR2 TR1 TR0 CMPCLK CMPEN CMPOUT AVDD DVDD 0 dac8
 
 XSEQ   CLK RST_N CMPOUT CAL_DONE DRSTN CMPEN CMPCLK SELB PARKB
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1
@@ -57,4 +60,4 @@ XSEQ   CLK RST_N CMPOUT CAL_DONE DRSTN CMPEN CMPCLK SELB PARKB
 + T11_3 T11_2 T11_1 T11_0 T10_3 T10_2 T10_1 T10_0 T9_3 T9_2 T9_1 T9_0 T8_3 T8_2 T8_1 T8_0
 + T7_3 T7_2 T7_1 T7_0 T6_3 T6_2 T6_1 T6_0 T5_3 T5_2 T5_1 T5_0 T4_3 T4_2 T4_1 T4_0
 + T3_3 T3_2 T3_1 T3_0 T2_3 T2_2 T2_1 T2_0 T1_3 T1_2 T1_1 T1_0
-+ TR4 TR3 TR2 TR1 TR0 VDD 0 calseq_bench
++ TR4 TR3 TR2 TR1 TR0 DVDD 0 calseq_bench

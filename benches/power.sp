@@ -10,10 +10,10 @@ power: both supplies at 250 MS/s with a 23 MHz sine, calibration idle
 * ------------------------------------------------------------------------------
 * Loads: 25 ohm to VDDA and 1 pF on each output
 * ------------------------------------------------------------------------------
-VIP    VDDA LOADP 0
+VIP    AVDD LOADP 0
 RLP    LOADP OUTP 25
 CLP    OUTP 0 1p
-VIN    VDDA LOADN 0
+VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
 CLN    OUTN 0 1p
 
@@ -156,15 +156,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-save i(vip) i(vin) i(vvdd) i(vvdda) v(vdd) v(vdda)
+save i(vip) i(vin) i(vdvdd) i(vavdd) v(dvdd) v(avdd)
 tran 20p 3395n 2940n 500p
 
 let ioutp = i(vip)
 let ioutn = i(vin)
-let ivdd = -i(vvdd)
-let ivdda = -i(vvdda)
-let vdd = v(vdd)
-let vdda = v(vdda)
+let ivdd = -i(vdvdd)
+let ivdda = -i(vavdd)
+let vdd = v(dvdd)
+let vdda = v(avdd)
 let clk = v(clk)
 let cal_done = v(cal_done)
 let d0 = v(d0)

@@ -3,7 +3,7 @@ step: midscale and full-scale steps after calibration
 * step.sp  midscale glitch and full-scale settling after calibration
 * ==============================================================================
 * Codes after CAL_DONE: 127, 128 and 127 held 40 ns each (glitch, both
-* orders), then 0, 255 and 0 held 100 ns each, so the full-scale levels and
+* orders), then 0, 255 and 0 held 104 ns each, so the full-scale levels and
 * the bias lines are static before the band of the settling time is centred.
 
 .include benches/harness.inc
@@ -11,10 +11,10 @@ step: midscale and full-scale steps after calibration
 * ------------------------------------------------------------------------------
 * Loads: 25 ohm to VDDA and 1 pF on each output
 * ------------------------------------------------------------------------------
-VIP    VDDA LOADP 0
+VIP    AVDD LOADP 0
 RLP    LOADP OUTP 25
 CLP    OUTP 0 1p
-VIN    VDDA LOADN 0
+VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
 CLN    OUTN 0 1p
 
@@ -22,21 +22,21 @@ CLN    OUTN 0 1p
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
 VD7    DIN7 0 pwl(0 0 3030.50n 0 3030.55n {vdd} 3070.50n {vdd} 3070.55n 0
-+ 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD6    DIN6 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD5    DIN5 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD4    DIN4 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD3    DIN3 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD2    DIN2 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD1    DIN1 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 VD0    DIN0 0 pwl(0 {vdd} 3030.50n {vdd} 3030.55n 0 3070.50n 0 3070.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3210.50n 0 3210.55n {vdd} 3310.50n {vdd} 3310.55n 0)
++ 3110.50n {vdd} 3110.55n 0 3214.50n 0 3214.55n {vdd} 3318.50n {vdd} 3318.55n 0)
 
 .control
 set num_threads=1
@@ -46,7 +46,7 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) v(xdac.vl) v(xdac.xcell8.vcs) v(xdac.xcell1.dp) v(xdac.xcell1.dn)
-tran 20p 3420n 3000n 500p
+tran 20p 3428n 3000n 500p
 
 let dp = v(xdac.xcell1.dp)
 let dn = v(xdac.xcell1.dn)

@@ -12,7 +12,7 @@ zout: single-ended output impedance at full scale
 * ------------------------------------------------------------------------------
 VHOLD  HOLD 0 pwl(0 1.5 2950n 1.5 2950.1n 1.55)
 VIP    HOLD OUTP 0
-VIN    VDDA LOADN 0
+VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
 CLN    OUTN 0 1p
 
