@@ -4,10 +4,10 @@
 # ==============================================================================
 """Writes benches/calseq.inc: the SystemVerilog sequencer in d_cosim, with bridges."""
 
-import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from netlist import wrap, write
+
 UNARY = 15
 
 # Output edge and source impedance of a kit flip-flop's output stage
@@ -23,16 +23,6 @@ def outputs():
             + [f"TR{bit}" for bit in range(4, -1, -1)])
 
 
-def wrap(words, first, width=100):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line += " " + word
-    lines.append(line)
-    return lines
 
 
 def text():
@@ -68,10 +58,7 @@ def text():
 
 
 def main():
-    path = ROOT / "benches" / "calseq.inc"
-    path.write_text(text())
-    print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+    return write("benches/calseq.inc", text())
 
 
 if __name__ == "__main__":

@@ -4,10 +4,10 @@
 # ==============================================================================
 """Writes cells/dac8.sp, the top level of the DAC, from the block ports."""
 
-import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from netlist import wrap, write
+
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 
@@ -29,16 +29,6 @@ def ports():
             + ["SELB", "PARKB"] + trim + trim_ref + ["CMPCLK", "CMPEN", "CMPOUT", "VDDA", "VDD", "VSS"])
 
 
-def wrap(words, first, indent="+ ", width=100):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = indent + word
-        else:
-            line += " " + word
-    lines.append(line)
-    return lines
 
 
 def ruled(title):
@@ -128,10 +118,7 @@ def netlist():
 
 
 def main():
-    path = ROOT / "cells" / "dac8.sp"
-    path.write_text(netlist())
-    print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+    return write("cells/dac8.sp", netlist())
 
 
 if __name__ == "__main__":
