@@ -146,5 +146,11 @@ def load(path, min_rows=2):
     if header is None:
         raise MeasError(f"{source}: empty record")
     data = np.array(rows, dtype=float).reshape(len(rows), len(header))
+
+    # ngspice writes a time point twice where an XSPICE event falls on it; the
+    # later row is kept. Time that goes backwards is still refused.
+    if len(data) > 1:
+        repeated = np.flatnonzero(np.diff(data[:, 0]) == 0)
+        data = np.delete(data, repeated, axis=0)
     columns = {name: data[:, index] for index, name in enumerate(header)}
     return Record(columns, source=source, min_rows=min_rows)

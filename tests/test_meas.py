@@ -189,6 +189,24 @@ def test_rejects_time_going_back():
         Record(columns)
 
 
+def test_drops_a_repeated_time_point_on_load(tmp_path):
+    columns, _ = build([(0, 2), (1, 2)])
+    columns["time"][51] = columns["time"][50]
+    columns["ioutp"][51] = 7e-6
+    path = write(tmp_path / "repeated.txt", columns)
+    record = meas.load(path)
+    assert len(record.t) == len(columns["time"]) - 1
+    assert record["ioutp"][50] == pytest.approx(7e-6)
+
+
+def test_rejects_time_going_back_on_load(tmp_path):
+    columns, _ = build([(0, 2), (1, 2)])
+    columns["time"][50] = columns["time"][48]
+    path = write(tmp_path / "backwards.txt", columns)
+    with pytest.raises(MeasError, match="does not increase"):
+        meas.load(path)
+
+
 def test_rejects_too_few_rows():
     with pytest.raises(MeasError, match="rows"):
         Record({"time": np.array([0.0]), "clk": np.array([0.0])})
