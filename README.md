@@ -31,7 +31,49 @@ not yet run at a corner stand in signoff/pending. All figures are from
 schematic netlists with estimated wire loads; the drawn array is not built
 yet.
 
-RESULTS_TABLE
+The runs named in the table are:
+- run A: `signoff run signoff/dac.toml` at commit 92287b9, 2026-12-22, on the schematic netlists;
+- run B: `signoff sim signoff/dac.toml step --corner ss_cold` and `calibrate --corner ss_cold`, rerun after run A stopped those benches at its 60 and 90 minute limits (the limits are now 240 minutes);
+- run A', the ff_hot seed 2 record of run A measured again after the measurement learnt to drop a time point that ngspice writes twice.
+
+Each row is given in the following table, with its figure at each corner (two seeds where the row draws mismatch).
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | State |
+|---|---|---|---|---|---|---|
+| inl (LSB) | at most 0.5 | 0.77, 1.07 | SS_INL | 0.82, 1.54 | A, A', B | pending: slow bias drift bows the ramp; 0.10 to 0.22 from the per-cell currents |
+| dnl (LSB) | at most 0.4 | 0.078, 0.087 | SS_DNL | 0.071, 0.070 | A, A', B | SS_DNL_STATE |
+| inl_stretch (LSB) | at most 0.3 | 0.77, 1.07 | SS_INL | 0.82, 1.54 | A, A', B | stretch, not met |
+| cal_done | 1 | 1, 1 | SS_CAL | 1, 1 | A, A', B | SS_CAL_STATE |
+| trim_margin (codes) | at least 1 | 6, 6 | SS_TRIM | 6, 7 | A, A', B | SS_TRIM_STATE |
+| function_typical (LSB) | at most 1.0 | 0.77, 1.07 | | | A | pending: same drift as inl |
+| function (LSB) | at most 1.0 | 0.77, 1.07 | SS_FUNC | 0.82, 1.54 | A, A', B | pending: same drift as inl |
+| glitch (fA*s) | at most 20 | 3.23 | SS_GLITCH | 3.01 | A, B | SS_GLITCH_STATE |
+| settle (ns) | at most 3.0 | 1.77 | SS_SETTLE | 2.03 | A, B | SS_SETTLE_STATE |
+| zout (kohm) | at least 10 | 49.7 | SS_ZOUT | 45.1 | A | SS_ZOUT_STATE |
+| power (mW) | at most 20 | 11.87 | | | A | met |
+| model_agreement (LSB) | at most 0.1 | | | | | pending: the model is not built |
+| model_cal_done, model_trim_margin | 1, at least 1 | | | | | pending: the model is not built |
+| sfdr_stretch (dBc) | at least 60 | | | | | stretch: the model is not built |
+| logic_bench, logic_reset | 0 | | | | | pending: not built |
+| setup_slack, hold_slack (ns), route_violations | at least 0, 0 | | | | | pending: the flow is not run |
+| stack_source_margin (V) | at least 0.05 | 0.109 | 0.143 | 0.073 | A | met |
+| stack_cascode_margin (V) | at least 0.05 | 0.242 | 0.064 | 0.421 | A | met |
+| stack_switch_margin (V) | at least 0.1 | 0.157 | 0.205 | 0.111 | A | met |
+| stack_output_cascode_margin (V) | at least 0.1 | 0.329 | 0.515 | 0.148 | A | met |
+| idle_drain (V) | at most 1.32 | 1.150 | 0.967 | 1.329 | A | pending at ff_hot |
+| driver_fall (ps) | at most 300 | 148 | 135 | 141 | A | met |
+| driver_vcs_bump (mV) | at most 30 | 43.0 | 2.0 | 55.6 | A | pending at tt and ff_hot |
+| comparator_decision (ns) | at most 4 | 0.54 | 0.95 | 0.39 | A | met |
+| comparator_offset (LSB) | -0.6 to 0.6 | 0.056, -0.021 | | | A | met |
+
+The calibrate bench also prints, for information, the INL before calibration
+(0.38 and 0.15 LSB at tt, 0.34 and 0.13 LSB at ff_hot, from the per-cell currents with every
+trim at its reset code), the comparator offset referred to the cell current
+(-0.037 and 0.082 LSB at tt), every trim code and every cell current. The
+reference cell took codes 16 and 15 at tt. The step bench also prints the
+latency from the registering CLK rise (2.70 ns at tt, 2.56 ns at ff_hot), the
+VL bump (30.0 and 29.2 mV), the highest idle switch drain during the record
+(1.24 and 1.42 V) and the VCS excursion (40.3 and 55.2 mV).
 
 ## 3. Set-up and commands
 
@@ -65,7 +107,20 @@ prints signoff/pending.
 The single-thread CPU time of one run of each bench is given in the following
 table. The whole sign-off must stay under 200 CPU-minutes.
 
-CPU_TABLE
+| Bench | CPU time of one run | Runs in the sign-off |
+|---|---|---|
+| calibrate | 51 to 57 min at tt and ff_hot, over 84 min at ss_cold (run A) | 6 |
+| step | 38 min at tt, over 40 min at ss_cold (run A) | 3 |
+| zout | ZOUT_CPU (run A) | 3 |
+| power | 36 min at tt (run A) | 1 |
+| stack_op, driver_tr, comparator_tr | under 1 min each (run A) | 3, 3, 5 |
+
+These times were measured with eight runs sharing the eight cores of the
+machine, so each is longer than on an idle core. The whole sign-off takes
+several times its budget of 200 CPU-minutes, and CI on eight cores needs
+about 90 minutes. Every run simulates the 2.9 us of calibration before its
+own stimulus, and every PSP device (about 1,800) is evaluated at every time
+point, at about 13 ms an iteration. The miss is listed in signoff/pending.
 
 ## 5. Layout of the repository
 
