@@ -14,54 +14,35 @@ model, the logic flow and the datasheet.
 
 The findings of the first review are given in the following table.
 
-==== ========================================== ======== ================================================ ======================================================= ===============
-Case Failing case                               Severity Fix                                              Covered by                                              State
-==== ========================================== ======== ================================================ ======================================================= ===============
-A1   Dynamic figures timed from the CLK rise    major    t0 is the launching CLK fall; latency printed    meas tests (half-period shift); step prints latency_ns  covered
-                                                         on its own
-A2   Comparator offset exhausts the REF range;  major    5-bit REF trim of +/-2 LSB; offset budget of     calibrate prints ref_code and offset_lsb; comparator_tr covered at tt;
-     every cell ends 1/8 LSB low                         sigma 0.2 LSB; REF gets one code more after its  prints offset_lsb; sequencer bench checks +/-1/8 LSB    model test
-                                                         search                                           centring                                                stage 3
-A3   Low rail VL starves the pull-down          major    VL 0.1 to 0.2 V below the replica VCS;           driver_tr prints fall_ps at ss_cold                     stage 2
-                                                         pull-down at least as wide as the switch
-A4   Data path dead until CAL_DONE              major    every data-path bench waits for CAL_DONE         step, zout and power print cal_done; meas rejects a     covered
-                                                                                                          record whose cal_done is low
-A5   Model compared against a different die     major    per-cell currents from the same dac8 netlist     calibrate prints the per-cell currents; the agreement   stage 3
-                                                         and seed                                         row
-B1   Idle output cascodes turn off (slow tail)  major    keep-alive sink on every switch drain; VBOC      step prints settle_ns and vdrain_idle_max_v at tt       covered at tt,
-                                                         from a replica                                                                                           stage 2
-B2   Comparator offset against the REF range    major    as A2; the model draws d at each seed            as A2; model run with d at +/-4 sigma                  stage 3
-B3   VL cannot sink the switch-gate charge      major    NMOS follower with a 300 uA sink and 51 pF       step prints vl_bump_mv; core_settle prints the bump     covered at tt,
-                                                         (a sinking PMOS follower does not fit)                                                                  stage 2
-B4   Truncated or failed run prints a pass      major    decks write vectors and meas rejects bad records meas tests of truncated, garbled and one-order records  covered
-B5   Reset released asynchronously              major    two-flop reset synchroniser; input register      sequencer RTL; reset test at eight offsets              RTL done,
-                                                         reset released on a CLK fall                                                                             test stage 3
-C1   Settling budget omitted the off-side tail  major    as B1                                            as B1                                                   as B1
-C2   Cell stack closes only on paper            major    VBOC from a replica that tracks VCS              stack_op prints VDS - VDsat of each stacked device      tt met;
-                                                                                                          (rows stack_*_margin, idle_drain)                       idle_drain open
-                                                                                                                                                                  at ff_hot
-C3   Comparator offset against the REF range    major    as A2, StrongARM pair of at least 1 um2          comparator_tr prints offset_lsb at every corner         covered
-C4   Benches did not fit CI                     major    seed-dependent work only in the model bench;     README lists each bench's measured CPU time             open
-                                                         clock gate on the data path during calibration
-C5   Measurements loose enough to pass or fail  major    definitions of the measurement section           meas tests: doublet, static offset, shifted and         covered
-     the same record                                                                                      truncated records
-==== ========================================== ======== ================================================ ======================================================= ===============
+.. csv-table::
+   :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "State"
+
+   "A1", "Dynamic figures timed from the CLK rise", "major", "t0 is the launching CLK fall; latency printed on its own", "meas tests (half-period shift); step prints latency_ns", "covered"
+   "A2", "Comparator offset exhausts the REF range; every cell ends 1/8 LSB low", "major", "5-bit REF trim of +/-2 LSB; offset budget of sigma 0.2 LSB; REF gets one code more after its search", "calibrate prints ref_code and offset_lsb; comparator_tr prints offset_lsb; sequencer bench checks +/-1/8 LSB centring", "covered at tt; model test stage 3"
+   "A3", "Low rail VL starves the pull-down", "major", "VL 0.1 to 0.2 V below the replica VCS; pull-down at least as wide as the switch", "driver_tr prints fall_ps at ss_cold", "stage 2"
+   "A4", "Data path dead until CAL_DONE", "major", "every data-path bench waits for CAL_DONE", "step, zout and power print cal_done; meas rejects a record whose cal_done is low", "covered"
+   "A5", "Model compared against a different die", "major", "per-cell currents from the same dac8 netlist and seed", "calibrate prints the per-cell currents; the agreement row", "stage 3"
+   "B1", "Idle output cascodes turn off (slow tail)", "major", "keep-alive sink on every switch drain; VBOC from a replica", "step prints settle_ns and vdrain_idle_max_v at tt", "covered at tt, stage 2"
+   "B2", "Comparator offset against the REF range", "major", "as A2; the model draws d at each seed", "as A2; model run with d at +/-4 sigma                  s", "tage 3"
+   "B3", "VL cannot sink the switch-gate charge", "major", "NMOS follower with a 300 uA sink and 51 pF (a sinking PMOS follower does not fit)", "step prints vl_bump_mv; core_settle prints the bump s", "covered at tt, tage 2"
+   "B4", "Truncated or failed run prints a pass", "major", "decks write vectors and meas rejects bad records", "meas tests of truncated, garbled and one-order records", "covered"
+   "B5", "Reset released asynchronously", "major", "two-flop reset synchroniser; input register reset released on a CLK fall", "sequencer RTL; reset test at eight offsets", "RTL done, test stage 3"
+   "C1", "Settling budget omitted the off-side tail", "major", "as B1", "as B1", "as B1"
+   "C2", "Cell stack closes only on paper", "major", "VBOC from a replica that tracks VCS", "stack_op prints VDS - VDsat of each stacked device (rows stack_*_margin, idle_drain)", "tt met; idle_drain open at ff_hot"
+   "C3", "Comparator offset against the REF range", "major", "as A2, StrongARM pair of at least 1 um2", "comparator_tr prints offset_lsb at every corner", "covered"
+   "C4", "Benches did not fit CI", "major", "seed-dependent work only in the model bench; clock gate on the data path during calibration", "README lists each bench's measured CPU time", "open: 489 CPU-minutes in run A"
+   "C5", "Measurements loose enough to pass or fail the same record", "major", "definitions of the measurement section", "meas tests: doublet, static offset, shifted and truncated records", "covered"
 
 2. Second reading of the plan
 =============================
 
 The cases found on a second reading are given in the following table.
 
-==== ========================================== ======== ================================================ ======================================================= ===============
-Case Failing case                               Severity Fix                                              Covered by                                              State
-==== ========================================== ======== ================================================ ======================================================= ===============
-R1   REF trimmed before the bias has settled,   major    the sequencer waits 32 steps (1.02 us) after      sequencer RTL (WAIT_STEPS); a start-up run that ramps   wait built;
-     and CAL_DONE still rises                            reset release before the first search            supplies and IREF with RST_N released early             start-up run
-                                                                                                                                                                  open
-R2   Settling band with no settled reference    major    full-scale codes held 100 ns; band centred on    meas test of a 2 LSB, 10 ns tail (fails at 14.2 ns);    covered
-     lets a slow tail pass                               the mean of the last 2 ns; a drifting level is   step holds 0, 255, 0 for 100 ns each
-                                                         rejected
-==== ========================================== ======== ================================================ ======================================================= ===============
+.. csv-table::
+   :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "State"
+
+   "R1", "REF trimmed before the bias has settled, and CAL_DONE still rises", "major", "the sequencer waits 64 steps of 16 ns after reset release before the first search", "sequencer RTL (WAIT_STEPS); a start-up run that ramps supplies and IREF with RST_N released early", "wait built; start-up run open"
+   "R2", "Settling band with no settled reference lets a slow tail pass", "major", "full-scale codes held 100 ns; band centred on the mean of the last 2 ns; a drifting level is rejected", "meas test of a 2 LSB, 10 ns tail (fails at 14.2 ns); step holds 0, 255, 0 for 100 ns each", "covered"
 
 3. Changes after the review
 ===========================
