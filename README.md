@@ -26,30 +26,31 @@ launching fall.
 ## 2. Results
 
 Each row of the specification is listed below with its limit and its figure.
-"tt" figures are from the run named in the last column; rows not yet met or
-not yet run at a corner stand in signoff/pending. All figures are from
+Figures are from the runs named in the table. Rows not yet met stand in
+signoff/pending. Rows met at tt and ff_hot whose ss_cold runs have not yet
+finished are not listed there, because the next whole run measures them. All figures are from
 schematic netlists with estimated wire loads; the drawn array is not built
 yet.
 
 The runs named in the table are:
 - run A: `signoff run signoff/dac.toml` at commit 92287b9, 2026-12-22, on the schematic netlists;
-- run B: `signoff sim signoff/dac.toml step --corner ss_cold` and `calibrate --corner ss_cold`, rerun after run A stopped those benches at its 60 and 90 minute limits (the limits are now 240 minutes);
+- run B: `signoff sim signoff/dac.toml step --corner ss_cold` and `calibrate --corner ss_cold`, started after run A stopped those benches at its 60 and 90 minute limits (the limits are now 240 minutes); neither had finished when this table was written (step at 72 CPU-minutes, calibrate at 53), so no ss_cold figure of the calibrate, step or zout benches is known yet;
 - run A', the ff_hot seed 2 record of run A measured again after the measurement learnt to drop a time point that ngspice writes twice.
 
 Each row is given in the following table, with its figure at each corner (two seeds where the row draws mismatch).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
-| inl (LSB) | at most 0.5 | 0.77, 1.07 | SS_INL | 0.82, 1.54 | A, A', B | pending: slow bias drift bows the ramp; 0.10 to 0.22 from the per-cell currents |
-| dnl (LSB) | at most 0.4 | 0.078, 0.087 | SS_DNL | 0.071, 0.070 | A, A', B | SS_DNL_STATE |
-| inl_stretch (LSB) | at most 0.3 | 0.77, 1.07 | SS_INL | 0.82, 1.54 | A, A', B | stretch, not met |
-| cal_done | 1 | 1, 1 | SS_CAL | 1, 1 | A, A', B | SS_CAL_STATE |
-| trim_margin (codes) | at least 1 | 6, 6 | SS_TRIM | 6, 7 | A, A', B | SS_TRIM_STATE |
+| inl (LSB) | at most 0.5 | 0.77, 1.07 | not measured | 0.82, 1.54 | A, A', B | pending: slow bias drift bows the ramp; 0.10 to 0.22 from the per-cell currents |
+| dnl (LSB) | at most 0.4 | 0.078, 0.087 | not measured | 0.071, 0.070 | A, A', B | met at tt and ff_hot |
+| inl_stretch (LSB) | at most 0.3 | 0.77, 1.07 | not measured | 0.82, 1.54 | A, A', B | stretch, not met |
+| cal_done | 1 | 1, 1 | not measured | 1, 1 | A, A', B | met at tt and ff_hot |
+| trim_margin (codes) | at least 1 | 6, 6 | not measured | 6, 7 | A, A', B | met at tt and ff_hot |
 | function_typical (LSB) | at most 1.0 | 0.77, 1.07 | | | A | pending: same drift as inl |
-| function (LSB) | at most 1.0 | 0.77, 1.07 | SS_FUNC | 0.82, 1.54 | A, A', B | pending: same drift as inl |
-| glitch (fA*s) | at most 20 | 3.23 | SS_GLITCH | 3.01 | A, B | SS_GLITCH_STATE |
-| settle (ns) | at most 3.0 | 1.77 | SS_SETTLE | 2.03 | A, B | SS_SETTLE_STATE |
-| zout (kohm) | at least 10 | 49.7 | SS_ZOUT | 45.1 | A | SS_ZOUT_STATE |
+| function (LSB) | at most 1.0 | 0.77, 1.07 | not measured | 0.82, 1.54 | A, A', B | pending: same drift as inl |
+| glitch (fA*s) | at most 20 | 3.23 | not measured | 3.01 | A, B | met at tt and ff_hot |
+| settle (ns) | at most 3.0 | 1.77 | not measured | 2.03 | A, B | met at tt and ff_hot |
+| zout (kohm) | at least 10 | 49.7 | not measured | 45.1 | A | met at tt and ff_hot |
 | power (mW) | at most 20 | 11.87 | | | A | met |
 | model_agreement (LSB) | at most 0.1 | | | | | pending: the model is not built |
 | model_cal_done, model_trim_margin | 1, at least 1 | | | | | pending: the model is not built |
@@ -110,15 +111,15 @@ table. The whole sign-off must stay under 200 CPU-minutes.
 | Bench | CPU time of one run | Runs in the sign-off |
 |---|---|---|
 | calibrate | 51 to 57 min at tt and ff_hot, over 84 min at ss_cold (run A) | 6 |
-| step | 38 min at tt, over 40 min at ss_cold (run A) | 3 |
-| zout | ZOUT_CPU (run A) | 3 |
+| step | 38 min at tt (run A), over 72 min at ss_cold (run B) | 3 |
+| zout | about 25 to 30 min at tt and ff_hot; ss_cold stopped by its 60 minute limit (run A) | 3 |
 | power | 36 min at tt (run A) | 1 |
 | stack_op, driver_tr, comparator_tr | under 1 min each (run A) | 3, 3, 5 |
 
 These times were measured with eight runs sharing the eight cores of the
 machine, so each is longer than on an idle core. The whole sign-off takes
-several times its budget of 200 CPU-minutes, and CI on eight cores needs
-about 90 minutes. Every run simulates the 2.9 us of calibration before its
+489 CPU-minutes in run A, more than twice its budget of 200, and took
+116 minutes on eight cores, close to CI's limit of 120 minutes. Every run simulates the 2.9 us of calibration before its
 own stimulus, and every PSP device (about 1,800) is evaluated at every time
 point, at about 13 ms an iteration. The miss is listed in signoff/pending.
 

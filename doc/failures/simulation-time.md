@@ -15,3 +15,9 @@ default, and the maximum step is 500 ps between events. The decoder and the
 drivers now get their clock through a kit clock gate that opens when the data
 path leaves reset, which also saves their power during calibration. An 80 ns
 slice then took 32 s without the clock gate and 12 s with the clock stopped.
+
+The slow and cold corner stays the costliest. Run A stopped its ss_cold step,
+zout and calibrate benches at their 60 and 90 minute limits, and a separate
+step run at ss_cold had used 72 CPU-minutes for 3.4 us of simulated time
+without finishing (run B). The limits are now 240 minutes; the whole sign-off
+is still far over its CPU budget, which stays open in signoff/pending.
