@@ -33,7 +33,7 @@ from meas.static import function_error, linearity, ramp_samples  # noqa: E402
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 PERIOD_NS = 4.0
-RAMP_START_NS = 2950.5
+RAMP_START_NS = 2072.0
 HOLD_NS = 40.0
 EDGE_NS = 0.05
 
@@ -133,7 +133,7 @@ def deck(header, netlist, stop_ns, read_ns):
               "set wr_vecnames",
               "option numdgt=7"]
     lines += wrap("save " + " ".join(saves))
-    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 50:.1f}n 500p")
+    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 20:.1f}n 500p")
     for net in trim_nets():
         lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
     for name, probe in probes.items():

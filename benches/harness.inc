@@ -2,8 +2,10 @@
 * harness.inc  supplies, clock, reset, reference and sequencer around dac8
 * ==============================================================================
 * Each deck adds its own data sources on DIN7..DIN0 and its own output loads
-* on OUTP and OUTN. The 250 MHz clock rises at 2 ns + k x 4 ns; a deck changes
-* its data 0.5 ns after a clock fall, 1.5 ns ahead of the registering rise.
+* on OUTP and OUTN. The 250 MHz clock crosses half supply rising at
+* 2.025 ns + k x 4 ns. A deck changes its data with the clock fall, at k x 4 ns
+* with the same 50 ps edges, so that their breakpoints coincide; each code is
+* registered on the next rise.
 
 .include cells/dac8.sp
 .include benches/calseq.inc
@@ -21,9 +23,17 @@ IIREF  AVDD IREF 20u
 RIREF  AVDD IREF 10Meg
 
 * ------------------------------------------------------------------------------
-* Clock and reset, 50 ps edges through 50 ohm
+* Clock and reset through 50 ohm
 * ------------------------------------------------------------------------------
-VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+* The generator plays a full-swing sine until the calibration is over and a
+* square wave with 50 ps edges from then on. Both cross half supply rising at
+* the same instants. The square's four breakpoints a period nearly double the
+* CPU time of the 2 us calibration. The sine is handed over at a trough, where
+* both are at 0 V, 5 ns before CAL_DONE rises and 19 ns after the last
+* comparator decision (the sequencer's cycle count fixes both).
+VSINE  CLKSINE 0 sin({vdd/2} {vdd/2} 250MEG 1.025n 0 270)
+VSQUARE CLKSQUARE 0 pulse(0 {vdd} 2026n 50p 50p 1.95n 4n)
+BCLK   CLKSRC 0 v = time < 2025.025e-9 ? v(CLKSINE) : v(CLKSQUARE)
 RCLK   CLKSRC CLK 50
 VRST   RSTSRC 0 pwl(0 0 10n 0 10.05n {vdd})
 RRST   RSTSRC RST_N 50

@@ -2,8 +2,8 @@ power: both supplies at 250 MS/s with a 23 MHz sine, calibration idle
 * ==============================================================================
 * power.sp  supply power with a coherent 23 MHz sine of codes
 * ==============================================================================
-* 23 cycles in 250 samples at 250 MS/s; 110 of them are played after CAL_DONE
-* and the average is taken over whole cycles of the sine.
+* 23 cycles in 250 samples at 250 MS/s; 46 of them are played after CAL_DONE
+* and the average is taken over the last four whole cycles of the sine.
 
 .include benches/harness.inc
 
@@ -20,134 +20,55 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 {vdd} 2974.50n {vdd} 2974.55n 0 2994.50n 0 2994.55n {vdd}
-+ 3018.50n {vdd} 3018.55n 0 3038.50n 0 3038.55n {vdd} 3062.50n {vdd} 3062.55n 0
-+ 3082.50n 0 3082.55n {vdd} 3106.50n {vdd} 3106.55n 0 3126.50n 0 3126.55n {vdd}
-+ 3146.50n {vdd} 3146.55n 0 3170.50n 0 3170.55n {vdd} 3190.50n {vdd} 3190.55n 0
-+ 3214.50n 0 3214.55n {vdd} 3234.50n {vdd} 3234.55n 0 3258.50n 0 3258.55n {vdd}
-+ 3278.50n {vdd} 3278.55n 0 3298.50n 0 3298.55n {vdd} 3322.50n {vdd} 3322.55n 0
-+ 3342.50n 0 3342.55n {vdd} 3366.50n {vdd} 3366.55n 0 3386.50n 0 3386.55n {vdd})
-VD6    DIN6 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2970.50n {vdd} 2970.55n 0
-+ 2974.50n 0 2974.55n {vdd} 2978.50n {vdd} 2978.55n 0 2990.50n 0 2990.55n {vdd}
-+ 2994.50n {vdd} 2994.55n 0 2998.50n 0 2998.55n {vdd} 3014.50n {vdd} 3014.55n 0
-+ 3018.50n 0 3018.55n {vdd} 3022.50n {vdd} 3022.55n 0 3034.50n 0 3034.55n {vdd}
-+ 3038.50n {vdd} 3038.55n 0 3042.50n 0 3042.55n {vdd} 3058.50n {vdd} 3058.55n 0
-+ 3062.50n 0 3062.55n {vdd} 3066.50n {vdd} 3066.55n 0 3078.50n 0 3078.55n {vdd}
-+ 3082.50n {vdd} 3082.55n 0 3086.50n 0 3086.55n {vdd} 3102.50n {vdd} 3102.55n 0
-+ 3122.50n 0 3122.55n {vdd} 3126.50n {vdd} 3126.55n 0 3130.50n 0 3130.55n {vdd}
-+ 3150.50n {vdd} 3150.55n 0 3166.50n 0 3166.55n {vdd} 3170.50n {vdd} 3170.55n 0
-+ 3174.50n 0 3174.55n {vdd} 3186.50n {vdd} 3186.55n 0 3190.50n 0 3190.55n {vdd}
-+ 3194.50n {vdd} 3194.55n 0 3210.50n 0 3210.55n {vdd} 3214.50n {vdd} 3214.55n 0
-+ 3218.50n 0 3218.55n {vdd} 3230.50n {vdd} 3230.55n 0 3234.50n 0 3234.55n {vdd}
-+ 3238.50n {vdd} 3238.55n 0 3254.50n 0 3254.55n {vdd} 3274.50n {vdd} 3274.55n 0
-+ 3278.50n 0 3278.55n {vdd} 3282.50n {vdd} 3282.55n 0 3302.50n 0 3302.55n {vdd}
-+ 3318.50n {vdd} 3318.55n 0 3322.50n 0 3322.55n {vdd} 3326.50n {vdd} 3326.55n 0
-+ 3338.50n 0 3338.55n {vdd} 3342.50n {vdd} 3342.55n 0 3346.50n 0 3346.55n {vdd}
-+ 3362.50n {vdd} 3362.55n 0 3366.50n 0 3366.55n {vdd} 3370.50n {vdd} 3370.55n 0
-+ 3382.50n 0 3382.55n {vdd} 3386.50n {vdd} 3386.55n 0)
-VD5    DIN5 0 pwl(0 0 2958.50n 0 2958.55n {vdd} 2966.50n {vdd} 2966.55n 0
-+ 3002.50n 0 3002.55n {vdd} 3010.50n {vdd} 3010.55n 0 3046.50n 0 3046.55n {vdd}
-+ 3054.50n {vdd} 3054.55n 0 3090.50n 0 3090.55n {vdd} 3098.50n {vdd} 3098.55n 0
-+ 3106.50n 0 3106.55n {vdd} 3110.50n {vdd} 3110.55n 0 3126.50n 0 3126.55n {vdd}
-+ 3142.50n {vdd} 3142.55n 0 3146.50n 0 3146.55n {vdd} 3154.50n {vdd} 3154.55n 0
-+ 3162.50n 0 3162.55n {vdd} 3198.50n {vdd} 3198.55n 0 3206.50n 0 3206.55n {vdd}
-+ 3242.50n {vdd} 3242.55n 0 3250.50n 0 3250.55n {vdd} 3258.50n {vdd} 3258.55n 0
-+ 3262.50n 0 3262.55n {vdd} 3278.50n {vdd} 3278.55n 0 3294.50n 0 3294.55n {vdd}
-+ 3298.50n {vdd} 3298.55n 0 3306.50n 0 3306.55n {vdd} 3314.50n {vdd} 3314.55n 0
-+ 3350.50n 0 3350.55n {vdd} 3358.50n {vdd} 3358.55n 0)
-VD4    DIN4 0 pwl(0 0 2958.50n 0 2958.55n {vdd} 2982.50n {vdd} 2982.55n 0
-+ 3002.50n 0 3002.55n {vdd} 3018.50n {vdd} 3018.55n 0 3022.50n 0 3022.55n {vdd}
-+ 3026.50n {vdd} 3026.55n 0 3030.50n 0 3030.55n {vdd} 3034.50n {vdd} 3034.55n 0
-+ 3038.50n 0 3038.55n {vdd} 3058.50n {vdd} 3058.55n 0 3066.50n 0 3066.55n {vdd}
-+ 3070.50n {vdd} 3070.55n 0 3074.50n 0 3074.55n {vdd} 3098.50n {vdd} 3098.55n 0
-+ 3106.50n 0 3106.55n {vdd} 3110.50n {vdd} 3110.55n 0 3118.50n 0 3118.55n {vdd}
-+ 3126.50n {vdd} 3126.55n 0 3134.50n 0 3134.55n {vdd} 3142.50n {vdd} 3142.55n 0
-+ 3146.50n 0 3146.55n {vdd} 3154.50n {vdd} 3154.55n 0 3178.50n 0 3178.55n {vdd}
-+ 3182.50n {vdd} 3182.55n 0 3186.50n 0 3186.55n {vdd} 3194.50n {vdd} 3194.55n 0
-+ 3210.50n 0 3210.55n {vdd} 3218.50n {vdd} 3218.55n 0 3222.50n 0 3222.55n {vdd}
-+ 3226.50n {vdd} 3226.55n 0 3250.50n 0 3250.55n {vdd} 3258.50n {vdd} 3258.55n 0
-+ 3262.50n 0 3262.55n {vdd} 3270.50n {vdd} 3270.55n 0 3278.50n 0 3278.55n {vdd}
-+ 3286.50n {vdd} 3286.55n 0 3294.50n 0 3294.55n {vdd} 3298.50n {vdd} 3298.55n 0
-+ 3306.50n 0 3306.55n {vdd} 3330.50n {vdd} 3330.55n 0 3334.50n 0 3334.55n {vdd}
-+ 3338.50n {vdd} 3338.55n 0 3346.50n 0 3346.55n {vdd} 3366.50n {vdd} 3366.55n 0
-+ 3370.50n 0 3370.55n {vdd} 3374.50n {vdd} 3374.55n 0 3378.50n 0 3378.55n {vdd}
-+ 3382.50n {vdd} 3382.55n 0 3386.50n 0 3386.55n {vdd})
-VD3    DIN3 0 pwl(0 0 2962.50n 0 2962.55n {vdd} 2974.50n {vdd} 2974.55n 0
-+ 2978.50n 0 2978.55n {vdd} 2982.50n {vdd} 2982.55n 0 2986.50n 0 2986.55n {vdd}
-+ 2990.50n {vdd} 2990.55n 0 2994.50n 0 2994.55n {vdd} 3010.50n {vdd} 3010.55n 0
-+ 3018.50n 0 3018.55n {vdd} 3022.50n {vdd} 3022.55n 0 3034.50n 0 3034.55n {vdd}
-+ 3038.50n {vdd} 3038.55n 0 3046.50n 0 3046.55n {vdd} 3054.50n {vdd} 3054.55n 0
-+ 3058.50n 0 3058.55n {vdd} 3062.50n {vdd} 3062.55n 0 3074.50n 0 3074.55n {vdd}
-+ 3078.50n {vdd} 3078.55n 0 3082.50n 0 3082.55n {vdd} 3094.50n {vdd} 3094.55n 0
-+ 3098.50n 0 3098.55n {vdd} 3102.50n {vdd} 3102.55n 0 3106.50n 0 3106.55n {vdd}
-+ 3114.50n {vdd} 3114.55n 0 3118.50n 0 3118.55n {vdd} 3126.50n {vdd} 3126.55n 0
-+ 3134.50n 0 3134.55n {vdd} 3138.50n {vdd} 3138.55n 0 3146.50n 0 3146.55n {vdd}
-+ 3150.50n {vdd} 3150.55n 0 3154.50n 0 3154.55n {vdd} 3158.50n {vdd} 3158.55n 0
-+ 3170.50n 0 3170.55n {vdd} 3186.50n {vdd} 3186.55n 0 3194.50n 0 3194.55n {vdd}
-+ 3198.50n {vdd} 3198.55n 0 3206.50n 0 3206.55n {vdd} 3210.50n {vdd} 3210.55n 0
-+ 3218.50n 0 3218.55n {vdd} 3234.50n {vdd} 3234.55n 0 3246.50n 0 3246.55n {vdd}
-+ 3250.50n {vdd} 3250.55n 0 3254.50n 0 3254.55n {vdd} 3258.50n {vdd} 3258.55n 0
-+ 3266.50n 0 3266.55n {vdd} 3270.50n {vdd} 3270.55n 0 3278.50n 0 3278.55n {vdd}
-+ 3286.50n {vdd} 3286.55n 0 3290.50n 0 3290.55n {vdd} 3298.50n {vdd} 3298.55n 0
-+ 3302.50n 0 3302.55n {vdd} 3306.50n {vdd} 3306.55n 0 3310.50n 0 3310.55n {vdd}
-+ 3322.50n {vdd} 3322.55n 0 3326.50n 0 3326.55n {vdd} 3330.50n {vdd} 3330.55n 0
-+ 3342.50n 0 3342.55n {vdd} 3346.50n {vdd} 3346.55n 0 3350.50n 0 3350.55n {vdd}
-+ 3358.50n {vdd} 3358.55n 0 3366.50n 0 3366.55n {vdd} 3370.50n {vdd} 3370.55n 0
-+ 3382.50n 0 3382.55n {vdd} 3386.50n {vdd} 3386.55n 0)
-VD2    DIN2 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2978.50n {vdd} 2978.55n 0
-+ 2986.50n 0 2986.55n {vdd} 2990.50n {vdd} 2990.55n 0 2998.50n 0 2998.55n {vdd}
-+ 3002.50n {vdd} 3002.55n 0 3010.50n 0 3010.55n {vdd} 3026.50n {vdd} 3026.55n 0
-+ 3030.50n 0 3030.55n {vdd} 3034.50n {vdd} 3034.55n 0 3042.50n 0 3042.55n {vdd}
-+ 3046.50n {vdd} 3046.55n 0 3058.50n 0 3058.55n {vdd} 3066.50n {vdd} 3066.55n 0
-+ 3078.50n 0 3078.55n {vdd} 3086.50n {vdd} 3086.55n 0 3090.50n 0 3090.55n {vdd}
-+ 3098.50n {vdd} 3098.55n 0 3106.50n 0 3106.55n {vdd} 3114.50n {vdd} 3114.55n 0
-+ 3118.50n 0 3118.55n {vdd} 3130.50n {vdd} 3130.55n 0 3134.50n 0 3134.55n {vdd}
-+ 3138.50n {vdd} 3138.55n 0 3150.50n 0 3150.55n {vdd} 3154.50n {vdd} 3154.55n 0
-+ 3162.50n 0 3162.55n {vdd} 3174.50n {vdd} 3174.55n 0 3178.50n 0 3178.55n {vdd}
-+ 3190.50n {vdd} 3190.55n 0 3194.50n 0 3194.55n {vdd} 3210.50n {vdd} 3210.55n 0
-+ 3214.50n 0 3214.55n {vdd} 3226.50n {vdd} 3226.55n 0 3230.50n 0 3230.55n {vdd}
-+ 3242.50n {vdd} 3242.55n 0 3250.50n 0 3250.55n {vdd} 3254.50n {vdd} 3254.55n 0
-+ 3266.50n 0 3266.55n {vdd} 3270.50n {vdd} 3270.55n 0 3274.50n 0 3274.55n {vdd}
-+ 3286.50n {vdd} 3286.55n 0 3290.50n 0 3290.55n {vdd} 3298.50n {vdd} 3298.55n 0
-+ 3306.50n 0 3306.55n {vdd} 3314.50n {vdd} 3314.55n 0 3318.50n 0 3318.55n {vdd}
-+ 3326.50n {vdd} 3326.55n 0 3338.50n 0 3338.55n {vdd} 3346.50n {vdd} 3346.55n 0
-+ 3358.50n 0 3358.55n {vdd} 3362.50n {vdd} 3362.55n 0 3370.50n 0 3370.55n {vdd}
-+ 3374.50n {vdd} 3374.55n 0 3378.50n 0 3378.55n {vdd})
-VD1    DIN1 0 pwl(0 0 2966.50n 0 2966.55n {vdd} 2982.50n {vdd} 2982.55n 0
-+ 2986.50n 0 2986.55n {vdd} 2994.50n {vdd} 2994.55n 0 3006.50n 0 3006.55n {vdd}
-+ 3026.50n {vdd} 3026.55n 0 3034.50n 0 3034.55n {vdd} 3042.50n {vdd} 3042.55n 0
-+ 3046.50n 0 3046.55n {vdd} 3050.50n {vdd} 3050.55n 0 3086.50n 0 3086.55n {vdd}
-+ 3090.50n {vdd} 3090.55n 0 3102.50n 0 3102.55n {vdd} 3106.50n {vdd} 3106.55n 0
-+ 3118.50n 0 3118.55n {vdd} 3122.50n {vdd} 3122.55n 0 3130.50n 0 3130.55n {vdd}
-+ 3138.50n {vdd} 3138.55n 0 3158.50n 0 3158.55n {vdd} 3174.50n {vdd} 3174.55n 0
-+ 3178.50n 0 3178.55n {vdd} 3182.50n {vdd} 3182.55n 0 3186.50n 0 3186.55n {vdd}
-+ 3190.50n {vdd} 3190.55n 0 3214.50n 0 3214.55n {vdd} 3218.50n {vdd} 3218.55n 0
-+ 3222.50n 0 3222.55n {vdd} 3226.50n {vdd} 3226.55n 0 3230.50n 0 3230.55n {vdd}
-+ 3246.50n {vdd} 3246.55n 0 3266.50n 0 3266.55n {vdd} 3274.50n {vdd} 3274.55n 0
-+ 3282.50n 0 3282.55n {vdd} 3286.50n {vdd} 3286.55n 0 3298.50n 0 3298.55n {vdd}
-+ 3302.50n {vdd} 3302.55n 0 3314.50n 0 3314.55n {vdd} 3318.50n {vdd} 3318.55n 0
-+ 3354.50n 0 3354.55n {vdd} 3358.50n {vdd} 3358.55n 0 3362.50n 0 3362.55n {vdd}
-+ 3370.50n {vdd} 3370.55n 0 3378.50n 0 3378.55n {vdd})
-VD0    DIN0 0 pwl(0 0 2954.50n 0 2954.55n {vdd} 2958.50n {vdd} 2958.55n 0
-+ 2962.50n 0 2962.55n {vdd} 2966.50n {vdd} 2966.55n 0 2970.50n 0 2970.55n {vdd}
-+ 2982.50n {vdd} 2982.55n 0 2986.50n 0 2986.55n {vdd} 2990.50n {vdd} 2990.55n 0
-+ 2994.50n 0 2994.55n {vdd} 3002.50n {vdd} 3002.55n 0 3006.50n 0 3006.55n {vdd}
-+ 3014.50n {vdd} 3014.55n 0 3034.50n 0 3034.55n {vdd} 3042.50n {vdd} 3042.55n 0
-+ 3046.50n 0 3046.55n {vdd} 3054.50n {vdd} 3054.55n 0 3062.50n 0 3062.55n {vdd}
-+ 3070.50n {vdd} 3070.55n 0 3074.50n 0 3074.55n {vdd} 3078.50n {vdd} 3078.55n 0
-+ 3086.50n 0 3086.55n {vdd} 3098.50n {vdd} 3098.55n 0 3102.50n 0 3102.55n {vdd}
-+ 3110.50n {vdd} 3110.55n 0 3114.50n 0 3114.55n {vdd} 3130.50n {vdd} 3130.55n 0
-+ 3138.50n 0 3138.55n {vdd} 3142.50n {vdd} 3142.55n 0 3146.50n 0 3146.55n {vdd}
-+ 3154.50n {vdd} 3154.55n 0 3158.50n 0 3158.55n {vdd} 3162.50n {vdd} 3162.55n 0
-+ 3178.50n 0 3178.55n {vdd} 3190.50n {vdd} 3190.55n 0 3194.50n 0 3194.55n {vdd}
-+ 3210.50n {vdd} 3210.55n 0 3214.50n 0 3214.55n {vdd} 3226.50n {vdd} 3226.55n 0
-+ 3242.50n 0 3242.55n {vdd} 3246.50n {vdd} 3246.55n 0 3250.50n 0 3250.55n {vdd}
-+ 3258.50n {vdd} 3258.55n 0 3262.50n 0 3262.55n {vdd} 3266.50n {vdd} 3266.55n 0
-+ 3274.50n 0 3274.55n {vdd} 3290.50n {vdd} 3290.55n 0 3294.50n 0 3294.55n {vdd}
-+ 3302.50n {vdd} 3302.55n 0 3306.50n 0 3306.55n {vdd} 3318.50n {vdd} 3318.55n 0
-+ 3326.50n 0 3326.55n {vdd} 3330.50n {vdd} 3330.55n 0 3334.50n 0 3334.55n {vdd}
-+ 3342.50n {vdd} 3342.55n 0 3350.50n 0 3350.55n {vdd} 3358.50n {vdd} 3358.55n 0
-+ 3362.50n 0 3362.55n {vdd} 3370.50n {vdd} 3370.55n 0)
+VD7    DIN7 0 pwl(0 {vdd} 2096.00n {vdd} 2096.05n 0 2116.00n 0 2116.05n {vdd} 2140.00n {vdd}
++ 2140.05n 0 2160.00n 0 2160.05n {vdd} 2184.00n {vdd} 2184.05n 0 2204.00n 0 2204.05n {vdd} 2228.00n
++ {vdd} 2228.05n 0 2248.00n 0 2248.05n {vdd})
+VD6    DIN6 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2092.00n {vdd} 2092.05n 0 2096.00n 0 2096.05n {vdd}
++ 2100.00n {vdd} 2100.05n 0 2112.00n 0 2112.05n {vdd} 2116.00n {vdd} 2116.05n 0 2120.00n 0 2120.05n
++ {vdd} 2136.00n {vdd} 2136.05n 0 2140.00n 0 2140.05n {vdd} 2144.00n {vdd} 2144.05n 0 2156.00n 0
++ 2156.05n {vdd} 2160.00n {vdd} 2160.05n 0 2164.00n 0 2164.05n {vdd} 2180.00n {vdd} 2180.05n 0
++ 2184.00n 0 2184.05n {vdd} 2188.00n {vdd} 2188.05n 0 2200.00n 0 2200.05n {vdd} 2204.00n {vdd}
++ 2204.05n 0 2208.00n 0 2208.05n {vdd} 2224.00n {vdd} 2224.05n 0 2244.00n 0 2244.05n {vdd} 2248.00n
++ {vdd} 2248.05n 0 2252.00n 0 2252.05n {vdd})
+VD5    DIN5 0 pwl(0 0 2080.00n 0 2080.05n {vdd} 2088.00n {vdd} 2088.05n 0 2124.00n 0 2124.05n {vdd}
++ 2132.00n {vdd} 2132.05n 0 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0 2212.00n 0 2212.05n
++ {vdd} 2220.00n {vdd} 2220.05n 0 2228.00n 0 2228.05n {vdd} 2232.00n {vdd} 2232.05n 0 2248.00n 0
++ 2248.05n {vdd} 2264.00n {vdd})
+VD4    DIN4 0 pwl(0 0 2080.00n 0 2080.05n {vdd} 2104.00n {vdd} 2104.05n 0 2124.00n 0 2124.05n {vdd}
++ 2140.00n {vdd} 2140.05n 0 2144.00n 0 2144.05n {vdd} 2148.00n {vdd} 2148.05n 0 2152.00n 0 2152.05n
++ {vdd} 2156.00n {vdd} 2156.05n 0 2160.00n 0 2160.05n {vdd} 2180.00n {vdd} 2180.05n 0 2188.00n 0
++ 2188.05n {vdd} 2192.00n {vdd} 2192.05n 0 2196.00n 0 2196.05n {vdd} 2220.00n {vdd} 2220.05n 0
++ 2228.00n 0 2228.05n {vdd} 2232.00n {vdd} 2232.05n 0 2240.00n 0 2240.05n {vdd} 2248.00n {vdd}
++ 2248.05n 0 2256.00n 0 2256.05n {vdd} 2264.00n {vdd})
+VD3    DIN3 0 pwl(0 0 2084.00n 0 2084.05n {vdd} 2096.00n {vdd} 2096.05n 0 2100.00n 0 2100.05n {vdd}
++ 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n {vdd} 2112.00n {vdd} 2112.05n 0 2116.00n 0 2116.05n
++ {vdd} 2132.00n {vdd} 2132.05n 0 2140.00n 0 2140.05n {vdd} 2144.00n {vdd} 2144.05n 0 2156.00n 0
++ 2156.05n {vdd} 2160.00n {vdd} 2160.05n 0 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0
++ 2180.00n 0 2180.05n {vdd} 2184.00n {vdd} 2184.05n 0 2196.00n 0 2196.05n {vdd} 2200.00n {vdd}
++ 2200.05n 0 2204.00n 0 2204.05n {vdd} 2216.00n {vdd} 2216.05n 0 2220.00n 0 2220.05n {vdd} 2224.00n
++ {vdd} 2224.05n 0 2228.00n 0 2228.05n {vdd} 2236.00n {vdd} 2236.05n 0 2240.00n 0 2240.05n {vdd}
++ 2248.00n {vdd} 2248.05n 0 2256.00n 0 2256.05n {vdd} 2260.00n {vdd} 2260.05n 0)
+VD2    DIN2 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2100.00n {vdd} 2100.05n 0 2108.00n 0 2108.05n {vdd}
++ 2112.00n {vdd} 2112.05n 0 2120.00n 0 2120.05n {vdd} 2124.00n {vdd} 2124.05n 0 2132.00n 0 2132.05n
++ {vdd} 2148.00n {vdd} 2148.05n 0 2152.00n 0 2152.05n {vdd} 2156.00n {vdd} 2156.05n 0 2164.00n 0
++ 2164.05n {vdd} 2168.00n {vdd} 2168.05n 0 2180.00n 0 2180.05n {vdd} 2188.00n {vdd} 2188.05n 0
++ 2200.00n 0 2200.05n {vdd} 2208.00n {vdd} 2208.05n 0 2212.00n 0 2212.05n {vdd} 2220.00n {vdd}
++ 2220.05n 0 2228.00n 0 2228.05n {vdd} 2236.00n {vdd} 2236.05n 0 2240.00n 0 2240.05n {vdd} 2252.00n
++ {vdd} 2252.05n 0 2256.00n 0 2256.05n {vdd} 2260.00n {vdd} 2260.05n 0)
+VD1    DIN1 0 pwl(0 0 2088.00n 0 2088.05n {vdd} 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n {vdd}
++ 2116.00n {vdd} 2116.05n 0 2128.00n 0 2128.05n {vdd} 2148.00n {vdd} 2148.05n 0 2156.00n 0 2156.05n
++ {vdd} 2164.00n {vdd} 2164.05n 0 2168.00n 0 2168.05n {vdd} 2172.00n {vdd} 2172.05n 0 2208.00n 0
++ 2208.05n {vdd} 2212.00n {vdd} 2212.05n 0 2224.00n 0 2224.05n {vdd} 2228.00n {vdd} 2228.05n 0
++ 2240.00n 0 2240.05n {vdd} 2244.00n {vdd} 2244.05n 0 2252.00n 0 2252.05n {vdd} 2260.00n {vdd}
++ 2260.05n 0)
+VD0    DIN0 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2080.00n {vdd} 2080.05n 0 2084.00n 0 2084.05n {vdd}
++ 2088.00n {vdd} 2088.05n 0 2092.00n 0 2092.05n {vdd} 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n
++ {vdd} 2112.00n {vdd} 2112.05n 0 2116.00n 0 2116.05n {vdd} 2124.00n {vdd} 2124.05n 0 2128.00n 0
++ 2128.05n {vdd} 2136.00n {vdd} 2136.05n 0 2156.00n 0 2156.05n {vdd} 2164.00n {vdd} 2164.05n 0
++ 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0 2184.00n 0 2184.05n {vdd} 2192.00n {vdd}
++ 2192.05n 0 2196.00n 0 2196.05n {vdd} 2200.00n {vdd} 2200.05n 0 2208.00n 0 2208.05n {vdd} 2220.00n
++ {vdd} 2220.05n 0 2224.00n 0 2224.05n {vdd} 2232.00n {vdd} 2232.05n 0 2236.00n 0 2236.05n {vdd}
++ 2252.00n {vdd} 2252.05n 0 2260.00n 0 2260.05n {vdd} 2264.00n {vdd})
 
 .control
 set num_threads=1
@@ -157,7 +78,8 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) i(vdvdd) i(vavdd) v(dvdd) v(avdd)
-tran 20p 3395n 2940n 500p
+tran 20p 2260n 2060n 500p
+rusage totcputime
 
 let ioutp = i(vip)
 let ioutn = i(vin)

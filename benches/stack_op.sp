@@ -48,12 +48,12 @@ RON   OUTN VDDA 25
 .control
 set num_threads=1
 save v(u1s) v(xcell.vcs) v(xcell.dp) v(xcell.dn) v(outp) v(vl) v(vboc) v(vbc) v(vbn) i(vhold) i(vdd) i(vdda)
-save @n.xarray.xu1s_01.nsg13_hv_nmos[vdss] @n.xcell.xcs.nsg13_hv_nmos[vdss]
+save @n.xarray.xu1s.nsg13_hv_nmos[vdss] @n.xcell.xcs.nsg13_hv_nmos[vdss]
 save @n.xcell.xsp.nsg13_lv_nmos[vdss] @n.xcell.xop.nsg13_hv_nmos[vdss]
 tran 1n 300n
 
 * margins
-let src  = v(u1s) - @n.xarray.xu1s_01.nsg13_hv_nmos[vdss]
+let src  = v(u1s) - @n.xarray.xu1s.nsg13_hv_nmos[vdss]
 let cas  = v(xcell.vcs) - v(u1s) - @n.xcell.xcs.nsg13_hv_nmos[vdss]
 let sw   = v(xcell.dp) - v(xcell.vcs) - @n.xcell.xsp.nsg13_lv_nmos[vdss]
 let oc   = v(outp) - v(xcell.dp) - @n.xcell.xop.nsg13_hv_nmos[vdss]

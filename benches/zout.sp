@@ -2,15 +2,17 @@ zout: single-ended output impedance at full scale
 * ==============================================================================
 * zout.sp  OUTP impedance at code 255, output held at 1.5 V
 * ==============================================================================
-* OUTP is held at 1.5 V by the bench and stepped to 1.55 V after CAL_DONE;
-* the impedance is the voltage step over the change of the settled current.
+* OUTP is held at 1.5 V by the bench and stepped to 1.55 V 500 ns after
+* CAL_DONE; the impedance is the voltage step over the change of the settled
+* current. The 1 uA change is small against the cell currents settling after
+* calibration: with the step 40 ns after CAL_DONE the bench read 21 kohm.
 
 .include benches/harness.inc
 
 * ------------------------------------------------------------------------------
 * Outputs: OUTP held and stepped, OUTN into its normal load
 * ------------------------------------------------------------------------------
-VHOLD  HOLD 0 pwl(0 1.5 2950n 1.5 2950.1n 1.55)
+VHOLD  HOLD 0 pwl(0 1.5 2530n 1.5 2530.1n 1.55)
 VIP    HOLD OUTP 0
 VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
@@ -35,7 +37,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) i(vip) i(vin)
-tran 20p 2980n 2910n 500p
+tran 20p 2560n 2500n 500p
+rusage totcputime
 
 let ioutp = i(vip)
 let ioutn = i(vin)

@@ -1,8 +1,8 @@
 * ==============================================================================
 * bias.sp  cascode, keep-alive and low-rail bias from IREF
 * ==============================================================================
-* Every branch is a mirror of IREF or a replica fed by one, with no loop, so the
-* block needs no start-up circuit. Operating points are at tt (op, stack_op).
+* Every branch is a mirror of IREF or a replica fed by one. A booster charges
+* VBN at start-up. Operating points are at tt (op, stack_op).
 * The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when left at 0.
 
 .subckt bias IREF VBN VBC VBOC VBK VL VDDA VDD VSS
@@ -15,25 +15,36 @@ XR1   YR   IREF VSS  VSS  sg13_hv_nmos w=6u l=1.35u
 XR2   YR   IREF VSS  VSS  sg13_hv_nmos w=6u l=1.35u
 XRCC  IREF VBC  YR   VSS  sg13_hv_nmos w=12u l=0.5u ng=2
 
-* VBN filter
-* No DC current flows here, so the 10 kohm only filters the array gates.
-XRN   IREF VBN  VSS       rppd w=0.5u l=20u
-XCN   VBN  VSS            cap_cmim w=40u l=40u
+* VBN tap
+* VBN is the diode node itself, behind one short rppd. A 10 kohm filter here
+* let the charge that calibration couples into the array gates lift VBN by
+* 3 mV, which relaxed over 300 ns after CAL_DONE and bowed the ramp.
+XRN   IREF VBN  VSS       rppd w=2u l=0.5u
+* Start-up
+* IREF alone takes 0.5 us to charge the 12 pF of array gates. While VBN is
+* below the detector's threshold, the weak pull-up holds SU high and the
+* booster charges VBN from VDDA; the detector, one array unit, pulls SU to
+* ground near 0.6 V and shuts the booster off with VGS near -0.8 V.
+XUP   SU   VSS  VDDA VDDA sg13_hv_pmos w=0.3u l=10u
+XUD   SU   VBN  VSS  VSS  sg13_hv_nmos w=6u  l=1.35u
+XUB   VDDA SU   VBN  VSS  sg13_hv_nmos w=1u  l=2u
 
 * PMOS mirror
 XM1   PB   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
 XM2   PB   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
 * gm/ID 4.6 at L 1u, 2.7 uA/um (op hv_pmos tt)
 XP0   PB   PB   VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2
-XP1   VBC  PB   VDDA VDDA sg13_hv_pmos w=4u l=1u
+XP1   VBC  PB   VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4
 XP2   VBK  PB   VDDA VDDA sg13_hv_pmos w=4u l=1u
 XP3   VBOC PB   VDDA VDDA sg13_hv_pmos w=4u l=1u
 
 * VBC
-* One source-cascode finger on about 27 kohm: the unit drains sit at I x R
+* Four source-cascode fingers on about 6.8 kohm: the unit drains sit at I x R
 * (0.29 to 0.31 V) because the replica has the cell's density and body bias.
-XBC   VBC  VBC  YC   VSS  sg13_hv_nmos w=6u l=0.5u
-XRC   YC   VSS  VSS       rppd w=0.5u l=54u
+* The 40 uA branch charges the cascode gates of the 21 cells at start-up four
+* times faster than the first cut's single finger at 10 uA.
+XBC   VBC  VBC  YC   VSS  sg13_hv_nmos w=24u l=0.5u ng=4
+XRC   YC   VSS  VSS       rppd w=2u l=54u
 XCC   VBC  VSS            cap_cmim w=20u l=20u
 
 * VBK

@@ -8,6 +8,7 @@ import sys
 
 from .record import MeasError, load
 from .static import function_error, linearity, ramp_samples, staircase_levels
+from .startup import bias_settle
 from .step import measure_step
 from .supply import output_impedance, supply_power
 
@@ -40,7 +41,15 @@ def staircase_figures(record, options):
     return [("inl_lsb", result.inl_max), ("dnl_lsb", result.dnl_max)]
 
 
+def bias_start_figures(record, options):
+    currents = [name for name in record.columns if name.startswith("icell")]
+    if not currents:
+        raise MeasError(f"{record.source}: no cell current column (icell...)")
+    return [("settle_ns", bias_settle(record, currents) * 1e9)]
+
+
 BENCHES = {
+    "bias_start": bias_start_figures,
     "step": step_figures,
     "zout": zout_figures,
     "power": power_figures,

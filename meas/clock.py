@@ -70,13 +70,15 @@ def crossings(times, values, level, rising):
 
 
 def logic_threshold(record):
-    """Half of the clock's own high level."""
+    """Half way between the clock's low and high levels.
+
+    The bench clock is a sine, so the median of its high samples would sit
+    well below its peak and move every crossing.
+    """
     clk = record["clk"]
-    middle = (clk.max() + clk.min()) / 2
-    high = clk[clk > middle]
-    if clk.max() - clk.min() <= 0 or len(high) == 0:
+    if clk.max() - clk.min() <= 0:
         raise MeasError(f"{record.source}: clk never toggles")
-    return float(np.median(high)) / 2
+    return float(clk.max() + clk.min()) / 2
 
 
 # ------------------------------------------------------------------------------

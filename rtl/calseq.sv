@@ -5,7 +5,7 @@
 
 module calseq #(
     parameter int UNARY      = 15,
-    parameter int WAIT_STEPS = 64     // steps of 16 ns for the bias to settle after reset
+    parameter int WAIT_STEPS = 54     // steps of 12 ns for the bias to settle after reset
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -39,18 +39,20 @@ module calseq #(
     // --------------------------------------------------------------------------
     // Step timing
     // --------------------------------------------------------------------------
-    // One calibration step is four CLK periods. The comparator clock rises
-    // at phase 2 and the decision is taken at the end of phase 3, so a trim
-    // change has 8 ns to settle before the comparator evaluates.
+    // One calibration step is three CLK periods. The comparator clock rises
+    // at phase 2 and the decision is taken at the end of it, so a trim change
+    // has 8 ns to settle while the comparator resets, and 4 ns to decide. With
+    // a 4 ns reset the comparator kept its previous decision against 2 mV.
     logic [1:0] phase;
     logic       step_end;
 
     always_ff @(posedge clk or negedge rst_q_n) begin
-        if (!rst_q_n) phase <= '0;
-        else          phase <= phase + 2'd1;
+        if (!rst_q_n)      phase <= '0;
+        else if (step_end) phase <= '0;
+        else               phase <= phase + 2'd1;
     end
 
-    assign step_end = (phase == 2'd3);
+    assign step_end = (phase == 2'd2);
 
     // --------------------------------------------------------------------------
     // Sequence state
@@ -172,10 +174,10 @@ module calseq #(
     // Comparator clock
     // --------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_q_n) begin
-        if (!rst_q_n)        cmp_clk <= 1'b0;
-        else if (!cmp_en)    cmp_clk <= 1'b0;
+        if (!rst_q_n)           cmp_clk <= 1'b0;
+        else if (!cmp_en)       cmp_clk <= 1'b0;
         else if (phase == 2'd1) cmp_clk <= (state == SEARCH);
-        else if (phase == 2'd3) cmp_clk <= 1'b0;
+        else                    cmp_clk <= 1'b0;
     end
 
     // --------------------------------------------------------------------------

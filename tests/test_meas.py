@@ -238,6 +238,13 @@ def test_logic_threshold_is_half_the_clock_high_level():
     assert meas.logic_threshold(Record(columns)) == pytest.approx(1.08 * 1.05 / 2)
 
 
+def test_logic_threshold_of_a_sine_clock_is_its_midpoint():
+    columns, _ = build([(0, 2), (255, 2)], high=1.2)
+    phase = 2 * np.pi * (columns["time"] - START) / PERIOD
+    columns["clk"] = 0.6 - 0.6 * np.cos(phase)
+    assert meas.logic_threshold(Record(columns)) == pytest.approx(0.6, abs=1e-3)
+
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
@@ -624,3 +631,50 @@ def test_cli_power_needs_frequency(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "--freq-mhz" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up
+# ------------------------------------------------------------------------------
+def startup_record(delays_taus, end=1000e-9, dt=0.5e-9):
+    t = np.arange(0, end + dt / 2, dt)
+    columns = {"time": t}
+    for k, (delay, tau) in enumerate(delays_taus, start=1):
+        rising = 1 - np.exp(-np.maximum(t - delay, 0) / tau)
+        columns[f"icell{k}"] = 160e-6 * rising
+    return Record(columns)
+
+
+def test_bias_settle_of_an_exponential():
+    record = startup_record([(100e-9, 50e-9)])
+    settle = meas.bias_settle(record, ["icell1"])
+    assert settle == pytest.approx(100e-9 + 50e-9 * math.log(100), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_bias_settle_takes_the_later_column_in_either_order(order):
+    pairs = [(100e-9, 50e-9), (150e-9, 60e-9)]
+    record = startup_record([pairs[k] for k in order])
+    settle = meas.bias_settle(record, ["icell1", "icell2"])
+    assert settle == pytest.approx(150e-9 + 60e-9 * math.log(100), abs=1e-9)
+
+
+def test_bias_settle_counts_an_overshoot():
+    t = np.arange(0, 1000.25e-9, 0.5e-9)
+    current = 160e-6 * (1 + 0.2 * np.exp(-t / 40e-9) * (t > 50e-9))
+    current[t <= 50e-9] = 0
+    settle = meas.bias_settle(Record({"time": t, "icell1": current}), ["icell1"])
+    assert settle == pytest.approx(40e-9 * math.log(20), abs=1e-9)
+
+
+def test_bias_settle_rejects_a_current_still_moving():
+    record = startup_record([(100e-9, 400e-9)])
+    with pytest.raises(MeasError, match="still moves"):
+        meas.bias_settle(record, ["icell1"])
+
+
+def test_bias_settle_rejects_a_short_record_and_a_missing_column():
+    with pytest.raises(MeasError, match="shorter"):
+        meas.bias_settle(startup_record([(10e-9, 5e-9)], end=150e-9), ["icell1"])
+    with pytest.raises(MeasError, match="missing"):
+        meas.bias_settle(startup_record([(10e-9, 5e-9)]), ["icell2"])

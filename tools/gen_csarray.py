@@ -2,12 +2,13 @@
 # ==============================================================================
 # gen_csarray.py  writes cells/csarray.sp, the unit source array
 # ==============================================================================
-"""Write the current-source array netlist, one device line per unit source."""
+"""Write the current-source array netlist, one multi-finger device per group."""
 
 import argparse
 from pathlib import Path
 
-UNIT = "w=6u l=1.35u"
+UNIT_W = 6
+UNIT_L = "1.35u"
 FRACTION = {
     2: "w=6u l=3.1u",
     4: "w=6u l=6.6u",
@@ -22,7 +23,9 @@ BANNER = """\
 """
 
 NOTES = """\
-* Every unit is its own device line so that each gets its own mismatch draw.
+* Each group of parallel units is one device of as many 6 um fingers. The kit
+* draws a device's mismatch from its total area, which gives the spread of the
+* sum of that many independent units. The drawn array places the fingers apart.
 * Unit: gm/ID 8.2 at L 1.35u, 1.67 uA/um, VGS 0.82 V (sweep hv_nmos tt, VDS 0.3 V).
 * W x L is 8.1 um2, sigma(I)/I 2.1 % over 400 draws (mos_tt_mismatch, seeds 1 and 2).
 * Fractional sources keep the unit width and stretch L, so their inversion level
@@ -34,8 +37,8 @@ NOTES = """\
 
 
 def unit_lines(prefix, drain, count):
-    return [f"X{prefix}_{k:02d} {drain} VBN VSS VSS sg13_hv_nmos {UNIT}"
-            for k in range(1, count + 1)]
+    return [f"X{prefix} {drain} VBN VSS VSS sg13_hv_nmos "
+            f"w={UNIT_W * count}u l={UNIT_L} ng={count}"]
 
 
 def fraction_line(prefix, drain, divider):

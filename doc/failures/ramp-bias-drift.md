@@ -2,20 +2,26 @@
 
 **Symptom.** In the calibrate bench the sum of the two output currents, which
 holds every cell and keep-alive current, fell from 3208 uA to 3165 uA over the
-1 us ramp that follows CAL_DONE, and was still falling at its end (calibrate,
-tt seed 2). The drift bows the sampled ramp against its end-point line: the
-ramp reads an INL of 0.77 and 1.07 LSB at tt and 0.82 and 1.54 LSB at ff_hot,
-while the static transfer summed from the per-cell currents of the same runs
-reads 0.10 to 0.22 LSB. The rows function_typical, function and inl stay open
-on it.
+1 us ramp that follows CAL_DONE (calibrate, tt seed 2). The drift bowed the
+sampled ramp against its end-point line: the ramp read an INL of 0.77 and
+1.07 LSB at tt and 0.82 and 1.54 LSB at ff_hot (run A), while the static
+transfer summed from the per-cell currents of the same runs read 0.10 to
+0.22 LSB.
 
-**Cause.** Not yet isolated. The drift starts when the data path leaves reset
-and decays over several hundred nanoseconds, which matches the time constant
-of VBN (about 16 kohm of filter and diode resistance on 12 pF of array gates
-and MIM). Every path into VBN is capacitive: the gate-drain capacitance of the
-VL sink (180 um on VBN, with VL moved by the driver pull-downs) and of the
-unit sources under the switching cells.
+**Cause.** VBN was taken from the reference diode through a 10 kohm rppd
+filter. During calibration VBN sat 2 to 3.4 mV above its operating point and
+2.3 mV above the diode node, so about 0.23 uA flowed on average from the array
+gates back through the filter; VBC followed through the PMOS mirror, 8 to
+10 mV high. The cell currents were 2 to 3 % high while every cell was trimmed,
+which does not matter to the search because it compares cells at the same
+moment, and relaxed with a time constant near 300 ns once the calibration
+stopped (probe run of calibrate at tt seed 2 on the first cut, with VBN, VBC,
+VL and the source-cascode currents saved). The same data path started from
+its operating point with the control ports held by sources showed no drift,
+so the lift comes from the calibration, not from the switching data path.
 
-**Fix.** Open. The next step is to probe VBN, VBC and VL through the ramp, then
-to bias the VL sink from its own diode rather than from VBN and to raise the
-VBN decoupling if the coupling is confirmed.
+**Fix.** VBN is the diode node itself, behind a 65 ohm rppd. The same average
+current then lifts VBN by about 1.4 mV (the diode's 6 kohm), and VBN recovers
+in about 70 ns (the diode on 12 pF), so the error of a ramp code is estimated
+to peak near 0.1 LSB instead of 0.8 LSB. The filter capacitor went with the
+filter.
