@@ -33,7 +33,7 @@ from meas.static import function_error, linearity, ramp_samples  # noqa: E402
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 PERIOD_NS = 4.0
-RAMP_START_NS = 2072.0
+RAMP_START_NS = 2552.0
 HOLD_NS = 40.0
 EDGE_NS = 0.05
 

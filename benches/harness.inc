@@ -25,15 +25,15 @@ RIREF  AVDD IREF 10Meg
 * ------------------------------------------------------------------------------
 * Clock and reset through 50 ohm
 * ------------------------------------------------------------------------------
-* The generator plays a full-swing sine until the calibration is over and a
-* square wave with 50 ps edges from then on. Both cross half supply rising at
-* the same instants. The square's four breakpoints a period nearly double the
-* CPU time of the 2 us calibration. The sine is handed over at a trough, where
-* both are at 0 V, 5 ns before CAL_DONE rises and 19 ns after the last
-* comparator decision (the sequencer's cycle count fixes both).
+* The generator plays a full-swing sine through the sequencer's 648 ns wait
+* and a square wave with 50 ps edges from then on. Both cross half supply
+* rising at the same instants. The square's four breakpoints a period nearly
+* double the CPU time of the quiet wait. The sine is handed over at a trough,
+* where both are at 0 V, 13 ns before the wait ends. A sine through the
+* searches stopped the zout and power decks with a time step too small.
 VSINE  CLKSINE 0 sin({vdd/2} {vdd/2} 250MEG 1.025n 0 270)
-VSQUARE CLKSQUARE 0 pulse(0 {vdd} 2026n 50p 50p 1.95n 4n)
-BCLK   CLKSRC 0 v = time < 2025.025e-9 ? v(CLKSINE) : v(CLKSQUARE)
+VSQUARE CLKSQUARE 0 pulse(0 {vdd} 654n 50p 50p 1.95n 4n)
+BCLK   CLKSRC 0 v = time < 653.025e-9 ? v(CLKSINE) : v(CLKSQUARE)
 RCLK   CLKSRC CLK 50
 VRST   RSTSRC 0 pwl(0 0 10n 0 10.05n {vdd})
 RRST   RSTSRC RST_N 50

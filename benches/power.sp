@@ -20,55 +20,55 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 {vdd} 2096.00n {vdd} 2096.05n 0 2116.00n 0 2116.05n {vdd} 2140.00n {vdd}
-+ 2140.05n 0 2160.00n 0 2160.05n {vdd} 2184.00n {vdd} 2184.05n 0 2204.00n 0 2204.05n {vdd} 2228.00n
-+ {vdd} 2228.05n 0 2248.00n 0 2248.05n {vdd})
-VD6    DIN6 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2092.00n {vdd} 2092.05n 0 2096.00n 0 2096.05n {vdd}
-+ 2100.00n {vdd} 2100.05n 0 2112.00n 0 2112.05n {vdd} 2116.00n {vdd} 2116.05n 0 2120.00n 0 2120.05n
-+ {vdd} 2136.00n {vdd} 2136.05n 0 2140.00n 0 2140.05n {vdd} 2144.00n {vdd} 2144.05n 0 2156.00n 0
-+ 2156.05n {vdd} 2160.00n {vdd} 2160.05n 0 2164.00n 0 2164.05n {vdd} 2180.00n {vdd} 2180.05n 0
-+ 2184.00n 0 2184.05n {vdd} 2188.00n {vdd} 2188.05n 0 2200.00n 0 2200.05n {vdd} 2204.00n {vdd}
-+ 2204.05n 0 2208.00n 0 2208.05n {vdd} 2224.00n {vdd} 2224.05n 0 2244.00n 0 2244.05n {vdd} 2248.00n
-+ {vdd} 2248.05n 0 2252.00n 0 2252.05n {vdd})
-VD5    DIN5 0 pwl(0 0 2080.00n 0 2080.05n {vdd} 2088.00n {vdd} 2088.05n 0 2124.00n 0 2124.05n {vdd}
-+ 2132.00n {vdd} 2132.05n 0 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0 2212.00n 0 2212.05n
-+ {vdd} 2220.00n {vdd} 2220.05n 0 2228.00n 0 2228.05n {vdd} 2232.00n {vdd} 2232.05n 0 2248.00n 0
-+ 2248.05n {vdd} 2264.00n {vdd})
-VD4    DIN4 0 pwl(0 0 2080.00n 0 2080.05n {vdd} 2104.00n {vdd} 2104.05n 0 2124.00n 0 2124.05n {vdd}
-+ 2140.00n {vdd} 2140.05n 0 2144.00n 0 2144.05n {vdd} 2148.00n {vdd} 2148.05n 0 2152.00n 0 2152.05n
-+ {vdd} 2156.00n {vdd} 2156.05n 0 2160.00n 0 2160.05n {vdd} 2180.00n {vdd} 2180.05n 0 2188.00n 0
-+ 2188.05n {vdd} 2192.00n {vdd} 2192.05n 0 2196.00n 0 2196.05n {vdd} 2220.00n {vdd} 2220.05n 0
-+ 2228.00n 0 2228.05n {vdd} 2232.00n {vdd} 2232.05n 0 2240.00n 0 2240.05n {vdd} 2248.00n {vdd}
-+ 2248.05n 0 2256.00n 0 2256.05n {vdd} 2264.00n {vdd})
-VD3    DIN3 0 pwl(0 0 2084.00n 0 2084.05n {vdd} 2096.00n {vdd} 2096.05n 0 2100.00n 0 2100.05n {vdd}
-+ 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n {vdd} 2112.00n {vdd} 2112.05n 0 2116.00n 0 2116.05n
-+ {vdd} 2132.00n {vdd} 2132.05n 0 2140.00n 0 2140.05n {vdd} 2144.00n {vdd} 2144.05n 0 2156.00n 0
-+ 2156.05n {vdd} 2160.00n {vdd} 2160.05n 0 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0
-+ 2180.00n 0 2180.05n {vdd} 2184.00n {vdd} 2184.05n 0 2196.00n 0 2196.05n {vdd} 2200.00n {vdd}
-+ 2200.05n 0 2204.00n 0 2204.05n {vdd} 2216.00n {vdd} 2216.05n 0 2220.00n 0 2220.05n {vdd} 2224.00n
-+ {vdd} 2224.05n 0 2228.00n 0 2228.05n {vdd} 2236.00n {vdd} 2236.05n 0 2240.00n 0 2240.05n {vdd}
-+ 2248.00n {vdd} 2248.05n 0 2256.00n 0 2256.05n {vdd} 2260.00n {vdd} 2260.05n 0)
-VD2    DIN2 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2100.00n {vdd} 2100.05n 0 2108.00n 0 2108.05n {vdd}
-+ 2112.00n {vdd} 2112.05n 0 2120.00n 0 2120.05n {vdd} 2124.00n {vdd} 2124.05n 0 2132.00n 0 2132.05n
-+ {vdd} 2148.00n {vdd} 2148.05n 0 2152.00n 0 2152.05n {vdd} 2156.00n {vdd} 2156.05n 0 2164.00n 0
-+ 2164.05n {vdd} 2168.00n {vdd} 2168.05n 0 2180.00n 0 2180.05n {vdd} 2188.00n {vdd} 2188.05n 0
-+ 2200.00n 0 2200.05n {vdd} 2208.00n {vdd} 2208.05n 0 2212.00n 0 2212.05n {vdd} 2220.00n {vdd}
-+ 2220.05n 0 2228.00n 0 2228.05n {vdd} 2236.00n {vdd} 2236.05n 0 2240.00n 0 2240.05n {vdd} 2252.00n
-+ {vdd} 2252.05n 0 2256.00n 0 2256.05n {vdd} 2260.00n {vdd} 2260.05n 0)
-VD1    DIN1 0 pwl(0 0 2088.00n 0 2088.05n {vdd} 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n {vdd}
-+ 2116.00n {vdd} 2116.05n 0 2128.00n 0 2128.05n {vdd} 2148.00n {vdd} 2148.05n 0 2156.00n 0 2156.05n
-+ {vdd} 2164.00n {vdd} 2164.05n 0 2168.00n 0 2168.05n {vdd} 2172.00n {vdd} 2172.05n 0 2208.00n 0
-+ 2208.05n {vdd} 2212.00n {vdd} 2212.05n 0 2224.00n 0 2224.05n {vdd} 2228.00n {vdd} 2228.05n 0
-+ 2240.00n 0 2240.05n {vdd} 2244.00n {vdd} 2244.05n 0 2252.00n 0 2252.05n {vdd} 2260.00n {vdd}
-+ 2260.05n 0)
-VD0    DIN0 0 pwl(0 0 2076.00n 0 2076.05n {vdd} 2080.00n {vdd} 2080.05n 0 2084.00n 0 2084.05n {vdd}
-+ 2088.00n {vdd} 2088.05n 0 2092.00n 0 2092.05n {vdd} 2104.00n {vdd} 2104.05n 0 2108.00n 0 2108.05n
-+ {vdd} 2112.00n {vdd} 2112.05n 0 2116.00n 0 2116.05n {vdd} 2124.00n {vdd} 2124.05n 0 2128.00n 0
-+ 2128.05n {vdd} 2136.00n {vdd} 2136.05n 0 2156.00n 0 2156.05n {vdd} 2164.00n {vdd} 2164.05n 0
-+ 2168.00n 0 2168.05n {vdd} 2176.00n {vdd} 2176.05n 0 2184.00n 0 2184.05n {vdd} 2192.00n {vdd}
-+ 2192.05n 0 2196.00n 0 2196.05n {vdd} 2200.00n {vdd} 2200.05n 0 2208.00n 0 2208.05n {vdd} 2220.00n
-+ {vdd} 2220.05n 0 2224.00n 0 2224.05n {vdd} 2232.00n {vdd} 2232.05n 0 2236.00n 0 2236.05n {vdd}
-+ 2252.00n {vdd} 2252.05n 0 2260.00n 0 2260.05n {vdd} 2264.00n {vdd})
+VD7    DIN7 0 pwl(0 {vdd} 2576.00n {vdd} 2576.05n 0 2596.00n 0 2596.05n {vdd} 2620.00n {vdd}
++ 2620.05n 0 2640.00n 0 2640.05n {vdd} 2664.00n {vdd} 2664.05n 0 2684.00n 0 2684.05n {vdd} 2708.00n
++ {vdd} 2708.05n 0 2728.00n 0 2728.05n {vdd})
+VD6    DIN6 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2572.00n {vdd} 2572.05n 0 2576.00n 0 2576.05n {vdd}
++ 2580.00n {vdd} 2580.05n 0 2592.00n 0 2592.05n {vdd} 2596.00n {vdd} 2596.05n 0 2600.00n 0 2600.05n
++ {vdd} 2616.00n {vdd} 2616.05n 0 2620.00n 0 2620.05n {vdd} 2624.00n {vdd} 2624.05n 0 2636.00n 0
++ 2636.05n {vdd} 2640.00n {vdd} 2640.05n 0 2644.00n 0 2644.05n {vdd} 2660.00n {vdd} 2660.05n 0
++ 2664.00n 0 2664.05n {vdd} 2668.00n {vdd} 2668.05n 0 2680.00n 0 2680.05n {vdd} 2684.00n {vdd}
++ 2684.05n 0 2688.00n 0 2688.05n {vdd} 2704.00n {vdd} 2704.05n 0 2724.00n 0 2724.05n {vdd} 2728.00n
++ {vdd} 2728.05n 0 2732.00n 0 2732.05n {vdd})
+VD5    DIN5 0 pwl(0 0 2560.00n 0 2560.05n {vdd} 2568.00n {vdd} 2568.05n 0 2604.00n 0 2604.05n {vdd}
++ 2612.00n {vdd} 2612.05n 0 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0 2692.00n 0 2692.05n
++ {vdd} 2700.00n {vdd} 2700.05n 0 2708.00n 0 2708.05n {vdd} 2712.00n {vdd} 2712.05n 0 2728.00n 0
++ 2728.05n {vdd} 2744.00n {vdd})
+VD4    DIN4 0 pwl(0 0 2560.00n 0 2560.05n {vdd} 2584.00n {vdd} 2584.05n 0 2604.00n 0 2604.05n {vdd}
++ 2620.00n {vdd} 2620.05n 0 2624.00n 0 2624.05n {vdd} 2628.00n {vdd} 2628.05n 0 2632.00n 0 2632.05n
++ {vdd} 2636.00n {vdd} 2636.05n 0 2640.00n 0 2640.05n {vdd} 2660.00n {vdd} 2660.05n 0 2668.00n 0
++ 2668.05n {vdd} 2672.00n {vdd} 2672.05n 0 2676.00n 0 2676.05n {vdd} 2700.00n {vdd} 2700.05n 0
++ 2708.00n 0 2708.05n {vdd} 2712.00n {vdd} 2712.05n 0 2720.00n 0 2720.05n {vdd} 2728.00n {vdd}
++ 2728.05n 0 2736.00n 0 2736.05n {vdd} 2744.00n {vdd})
+VD3    DIN3 0 pwl(0 0 2564.00n 0 2564.05n {vdd} 2576.00n {vdd} 2576.05n 0 2580.00n 0 2580.05n {vdd}
++ 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n {vdd} 2592.00n {vdd} 2592.05n 0 2596.00n 0 2596.05n
++ {vdd} 2612.00n {vdd} 2612.05n 0 2620.00n 0 2620.05n {vdd} 2624.00n {vdd} 2624.05n 0 2636.00n 0
++ 2636.05n {vdd} 2640.00n {vdd} 2640.05n 0 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0
++ 2660.00n 0 2660.05n {vdd} 2664.00n {vdd} 2664.05n 0 2676.00n 0 2676.05n {vdd} 2680.00n {vdd}
++ 2680.05n 0 2684.00n 0 2684.05n {vdd} 2696.00n {vdd} 2696.05n 0 2700.00n 0 2700.05n {vdd} 2704.00n
++ {vdd} 2704.05n 0 2708.00n 0 2708.05n {vdd} 2716.00n {vdd} 2716.05n 0 2720.00n 0 2720.05n {vdd}
++ 2728.00n {vdd} 2728.05n 0 2736.00n 0 2736.05n {vdd} 2740.00n {vdd} 2740.05n 0)
+VD2    DIN2 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2580.00n {vdd} 2580.05n 0 2588.00n 0 2588.05n {vdd}
++ 2592.00n {vdd} 2592.05n 0 2600.00n 0 2600.05n {vdd} 2604.00n {vdd} 2604.05n 0 2612.00n 0 2612.05n
++ {vdd} 2628.00n {vdd} 2628.05n 0 2632.00n 0 2632.05n {vdd} 2636.00n {vdd} 2636.05n 0 2644.00n 0
++ 2644.05n {vdd} 2648.00n {vdd} 2648.05n 0 2660.00n 0 2660.05n {vdd} 2668.00n {vdd} 2668.05n 0
++ 2680.00n 0 2680.05n {vdd} 2688.00n {vdd} 2688.05n 0 2692.00n 0 2692.05n {vdd} 2700.00n {vdd}
++ 2700.05n 0 2708.00n 0 2708.05n {vdd} 2716.00n {vdd} 2716.05n 0 2720.00n 0 2720.05n {vdd} 2732.00n
++ {vdd} 2732.05n 0 2736.00n 0 2736.05n {vdd} 2740.00n {vdd} 2740.05n 0)
+VD1    DIN1 0 pwl(0 0 2568.00n 0 2568.05n {vdd} 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n {vdd}
++ 2596.00n {vdd} 2596.05n 0 2608.00n 0 2608.05n {vdd} 2628.00n {vdd} 2628.05n 0 2636.00n 0 2636.05n
++ {vdd} 2644.00n {vdd} 2644.05n 0 2648.00n 0 2648.05n {vdd} 2652.00n {vdd} 2652.05n 0 2688.00n 0
++ 2688.05n {vdd} 2692.00n {vdd} 2692.05n 0 2704.00n 0 2704.05n {vdd} 2708.00n {vdd} 2708.05n 0
++ 2720.00n 0 2720.05n {vdd} 2724.00n {vdd} 2724.05n 0 2732.00n 0 2732.05n {vdd} 2740.00n {vdd}
++ 2740.05n 0)
+VD0    DIN0 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2560.00n {vdd} 2560.05n 0 2564.00n 0 2564.05n {vdd}
++ 2568.00n {vdd} 2568.05n 0 2572.00n 0 2572.05n {vdd} 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n
++ {vdd} 2592.00n {vdd} 2592.05n 0 2596.00n 0 2596.05n {vdd} 2604.00n {vdd} 2604.05n 0 2608.00n 0
++ 2608.05n {vdd} 2616.00n {vdd} 2616.05n 0 2636.00n 0 2636.05n {vdd} 2644.00n {vdd} 2644.05n 0
++ 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0 2664.00n 0 2664.05n {vdd} 2672.00n {vdd}
++ 2672.05n 0 2676.00n 0 2676.05n {vdd} 2680.00n {vdd} 2680.05n 0 2688.00n 0 2688.05n {vdd} 2700.00n
++ {vdd} 2700.05n 0 2704.00n 0 2704.05n {vdd} 2712.00n {vdd} 2712.05n 0 2716.00n 0 2716.05n {vdd}
++ 2732.00n {vdd} 2732.05n 0 2740.00n 0 2740.05n {vdd} 2744.00n {vdd})
 
 .control
 set num_threads=1
@@ -78,7 +78,7 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) i(vdvdd) i(vavdd) v(dvdd) v(avdd)
-tran 20p 2260n 2060n 500p
+tran 20p 2740n 2540n 500p
 rusage totcputime
 
 let ioutp = i(vip)

@@ -21,22 +21,22 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 0 2152.00n 0 2152.05n {vdd} 2192.00n {vdd} 2192.05n 0
-+ 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD6    DIN6 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD5    DIN5 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD4    DIN4 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD3    DIN3 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD2    DIN2 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD1    DIN1 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
-VD0    DIN0 0 pwl(0 {vdd} 2152.00n {vdd} 2152.05n 0 2192.00n 0 2192.05n {vdd}
-+ 2232.00n {vdd} 2232.05n 0 2336.00n 0 2336.05n {vdd} 2440.00n {vdd} 2440.05n 0)
+VD7    DIN7 0 pwl(0 0 2632.00n 0 2632.05n {vdd} 2672.00n {vdd} 2672.05n 0
++ 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD6    DIN6 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD5    DIN5 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD4    DIN4 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD3    DIN3 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD2    DIN2 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD1    DIN1 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
+VD0    DIN0 0 pwl(0 {vdd} 2632.00n {vdd} 2632.05n 0 2672.00n 0 2672.05n {vdd}
++ 2712.00n {vdd} 2712.05n 0 2816.00n 0 2816.05n {vdd} 2920.00n {vdd} 2920.05n 0)
 
 .control
 set num_threads=1
@@ -46,7 +46,7 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) v(xdac.vl) v(xdac.xcell8.vcs) v(xdac.xcell1.dp) v(xdac.xcell1.dn)
-tran 20p 2548n 2120n 500p
+tran 20p 3028n 2600n 500p
 rusage totcputime
 
 let dp = v(xdac.xcell1.dp)

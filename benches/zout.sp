@@ -12,7 +12,7 @@ zout: single-ended output impedance at full scale
 * ------------------------------------------------------------------------------
 * Outputs: OUTP held and stepped, OUTN into its normal load
 * ------------------------------------------------------------------------------
-VHOLD  HOLD 0 pwl(0 1.5 2530n 1.5 2530.1n 1.55)
+VHOLD  HOLD 0 pwl(0 1.5 3010n 1.5 3010.1n 1.55)
 VIP    HOLD OUTP 0
 VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) i(vip) i(vin)
-tran 20p 2560n 2500n 500p
+tran 20p 3040n 2980n 500p
 rusage totcputime
 
 let ioutp = i(vip)

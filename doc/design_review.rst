@@ -62,7 +62,9 @@ decision time under 1 ns at every corner (comparator_tr). A step of two
 periods was tried first: with only 4 ns of reset the comparator repeated its
 previous decision against 2 mV of input, and every unary cell kept its reset
 code. The search now takes 1.37 us after the 648 ns wait, against 2.9 us for
-the first cut, which saves CPU time in every data-path bench.
+the first cut, which saves CPU time in every data-path bench. CAL_DONE rises
+480 ns after the last trim, with the comparator off, because the cell currents
+settle by up to 1.4 % with a time constant near 95 ns once the searches stop.
 
 VBN is taken from the reference diode directly, without the 10 kohm filter of
 the first cut. Charge that the calibration couples into the array gates lifted

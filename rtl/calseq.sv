@@ -5,7 +5,8 @@
 
 module calseq #(
     parameter int UNARY      = 15,
-    parameter int WAIT_STEPS = 54     // steps of 12 ns for the bias to settle after reset
+    parameter int WAIT_STEPS = 54,    // steps of 12 ns for the bias to settle after reset
+    parameter int SETTLE_STEPS = 40   // steps of 12 ns for the cell currents to settle after the last trim
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -58,7 +59,7 @@ module calseq #(
     // Sequence state
     // --------------------------------------------------------------------------
     typedef enum logic [2:0] {
-        WAIT, SELECT, PARK, SEARCH, UNPARK, DESELECT, DONE
+        WAIT, SELECT, PARK, SEARCH, UNPARK, DESELECT, SETTLE, DONE
     } state_t;
 
     state_t     state;
@@ -161,8 +162,16 @@ module calseq #(
                 DESELECT: begin
                     sel[UNARY-1] <= 1'b0;
                     cmp_en       <= 1'b0;
-                    cal_done     <= 1'b1;
-                    state        <= DONE;
+                    wait_count   <= '0;
+                    state        <= SETTLE;
+                end
+
+                SETTLE: begin
+                    wait_count <= wait_count + 7'd1;
+                    if (wait_count == 7'(SETTLE_STEPS - 1)) begin
+                        cal_done <= 1'b1;
+                        state    <= DONE;
+                    end
                 end
 
                 default: ;

@@ -22,6 +22,17 @@ so the lift comes from the calibration, not from the switching data path.
 
 **Fix.** VBN is the diode node itself, behind a 65 ohm rppd. The same average
 current then lifts VBN by about 1.4 mV (the diode's 6 kohm), and VBN recovers
-in about 70 ns (the diode on 12 pF), so the error of a ramp code is estimated
-to peak near 0.1 LSB instead of 0.8 LSB. The filter capacitor went with the
+in about 70 ns (the diode on 12 pF). The filter capacitor went with the
 filter.
+
+**Second fix.** The first whole run after that fix (run D) met the rows at
+ff_hot (0.17 and 0.18 LSB) and at ss_cold (0.43 and 0.43 LSB), but tt seed 1
+read 1.22 LSB against 0.21 LSB from its per-cell currents. There the sum of
+the output currents fell from 3207 to 3161 uA with a time constant of about
+95 ns after CAL_DONE; at seed 2 it rose by 8 uA. Near code 0 the differential
+output is minus the whole sum, so a settling sum of 46 uA (2.3 LSB of the
+differential output) bows the ramp although the cells are matched, and the
+ramp started 42 ns after CAL_DONE. The sequencer now waits 40 steps (480 ns)
+after the last trim, with the comparator off, before it raises CAL_DONE. The
+calibrate bench at tt then read 0.21 and 0.19 LSB, equal to its per-cell
+figures (run F). The cause of the lift during calibration is not yet found.

@@ -24,14 +24,15 @@ shortens the search from 1.83 us to 1.37 us, and the bias start-up booster
 lets the wait shrink from 1.02 us to 648 ns. Each group of parallel
 unit sources is one multi-finger device, which takes the array from 321 to 86
 devices with the same mismatch spread. The bench clock is a sine from the
-generator until just before CAL_DONE and a square wave afterwards: a 100 ns
-slice of the quiet calibration took 2,407 Newton iterations with the sine
-against 4,256 with the square.
+generator through the sequencer's wait and a square wave afterwards: a 100 ns
+slice of the quiet wait took 2,407 Newton iterations with the sine against
+4,256 with the square.
 
 Three other changes were tried and dropped. KLU instead of Sparse 1.3 saved
 about 15 % but failed the operating point at ss_cold (singular matrix at the PSP
 noise nodes). A sine clock throughout stopped with a time step too small once
-the data path ran. A larger xtrtol (20 and 50) did not change the time points of
+the data path ran, and a sine up to CAL_DONE stopped the zout deck at ss_cold
+and the power deck at tt during the searches (run D). A larger xtrtol (20 and 50) did not change the time points of
 the running data path, which costs about 1 s a simulated ns at tt (26 time
 points a ns, 4 iterations each).
 
