@@ -43,7 +43,9 @@ The sequencer's wait before CAL_DONE came after run D, so the ss_cold and
 ff_hot figures of the calibrate bench were taken with the ramp starting on
 settling cell currents; the tt figures of run F show what the wait removed.
 Run G, on the final commit, gave at tt a glitch of 3.23 fA*s, a settling time
-of 1.75 ns, 104.0 kohm and 12.00 mW, within 4 % of the table.
+of 1.75 ns, 104.0 kohm and 12.00 mW, within 4 % of the table, and from the
+calibrate bench a function error and INL of 0.21 and 0.12 LSB, a DNL of 0.11
+and 0.14 LSB, cal_done 1 and a trim margin of 5 at both seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
