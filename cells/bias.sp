@@ -25,8 +25,11 @@ XRN   IREF VBN  VSS       rppd w=2u l=0.5u
 * below the detector's threshold, the weak pull-up holds SU high and the
 * booster charges VBN from VDDA; the detector, one array unit, pulls SU to
 * ground near 0.6 V and shuts the booster off with VGS near -0.8 V.
+* pull-up of a few uA at full VSG (hand estimate), below the 10 uA of the unit
 XUP   SU   VSS  VDDA VDDA sg13_hv_pmos w=0.3u l=10u
 XUD   SU   VBN  VSS  VSS  sg13_hv_nmos w=6u  l=1.35u
+* long L keeps its current near 0.1 mA (hand estimate; VBN gains 0.46 V in the
+* first 100 ns in bias_start), so SU turns it off before VBN overshoots
 XUB   VDDA SU   VBN  VSS  sg13_hv_nmos w=1u  l=2u
 
 * PMOS mirror

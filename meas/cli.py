@@ -45,6 +45,9 @@ def bias_start_figures(record, options):
     currents = [name for name in record.columns if name.startswith("icell")]
     if not currents:
         raise MeasError(f"{record.source}: no cell current column (icell...)")
+    if options.end_ns is None:
+        raise MeasError("bias_start needs --end-ns, the stop time of the deck")
+    record.check_window(record.start, options.end_ns * 1e-9 * (1 - 1e-6), "transient")
     return [("settle_ns", bias_settle(record, currents) * 1e9)]
 
 
@@ -66,6 +69,8 @@ def parser():
     result.add_argument("--freq-mhz", type=float, help="power: signal frequency")
     result.add_argument("--start-ns", type=float,
                         help="power: earliest start of the averaging window")
+    result.add_argument("--end-ns", type=float,
+                        help="bias_start: stop time of the deck, which the record must reach")
     result.add_argument("--settle-ns", type=float, default=20.0,
                         help="zout: wait after the voltage step (default 20)")
     result.add_argument("--window-ns", type=float, default=None,

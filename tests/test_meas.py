@@ -678,3 +678,18 @@ def test_bias_settle_rejects_a_short_record_and_a_missing_column():
         meas.bias_settle(startup_record([(10e-9, 5e-9)], end=150e-9), ["icell1"])
     with pytest.raises(MeasError, match="missing"):
         meas.bias_settle(startup_record([(10e-9, 5e-9)]), ["icell2"])
+
+
+def test_bias_start_rejects_a_record_stopped_early(tmp_path):
+    t = np.arange(0, 800.25e-9, 0.5e-9)
+    current = 160e-6 * (1 - np.exp(-np.maximum(t - 100e-9, 0) / 30e-9))
+    path = tmp_path / "bias_start.txt"
+    rows = ["time icell_ref"] + [f"{a:.6e} {b:.6e}" for a, b in zip(t, current)]
+    path.write_text("\n".join(rows) + "\n")
+    run = subprocess.run([sys.executable, "-m", "meas", "bias_start", str(path), "--end-ns", "1500"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "settle_ns" not in run.stdout
+    run = subprocess.run([sys.executable, "-m", "meas", "bias_start", str(path), "--end-ns", "800"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0 and "settle_ns = " in run.stdout
