@@ -12,7 +12,7 @@ RTL       := rtl/calseq.sv
 all: rtl netlists
 
 # ------------------------------------------------------------------------------
-# Sequencer for d_cosim, and its bench
+# Sequencer and its bench; the calibrate bench compiles its own d_cosim copy
 # ------------------------------------------------------------------------------
 rtl: $(RTL_BUILD)/calseq_cosim $(RTL_BUILD)/tb_calseq
 
@@ -31,7 +31,7 @@ netlists:
 	$(PYTHON) tools/gen_dac8.py
 	$(PYTHON) tools/gen_csarray.py
 	$(PYTHON) tools/gen_calseq_inc.py
-	git diff --exit-code -- cells/dac8.sp cells/csarray.sp benches/calseq.inc
+	git diff --exit-code -- cells/dac8.sp cells/csarray.sp benches/calseq.inc benches/state.inc
 
 # ------------------------------------------------------------------------------
 # gm/ID and delay tables from ngspice sweeps

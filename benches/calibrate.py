@@ -4,10 +4,13 @@
 # ==============================================================================
 """Command bench: one transient of the whole DAC, then its figures.
 
-Reset is released, the sequencer trims the reference and the 15 unary cells
-through the transistor comparator, and after CAL_DONE the DAC plays a
-250 MS/s ramp and holds code 255. The trim codes, the per-cell currents and
-the comparator offset are read at the end of the same run.
+The run starts from the operating point. Reset is released, the sequencer
+trims the reference and the 15 unary cells through the transistor comparator,
+and after CAL_DONE the DAC plays a 250 MS/s ramp and holds code 255. The trim
+codes, the per-cell currents and the comparator offset are read at the end of
+the same run. The sequencer is compiled with a start-up wait of
+BENCH_WAIT_STEPS, because the bias starts settled at the operating point; the
+product's wait is covered by the bias_start bench and the sequencer's own bench.
 
 INL and DNL are the worse of two readings of the same die: the ramp with each
 code sampled at the end of its period, and the static transfer summed from the
@@ -26,25 +29,48 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.clock import check_cal_done, timing          # noqa: E402
+from meas.clock import check_running, timing           # noqa: E402
 from meas.record import MeasError, load                # noqa: E402
 from meas.static import function_error, linearity, ramp_samples  # noqa: E402
 
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 PERIOD_NS = 4.0
-RAMP_START_NS = 2552.0
 HOLD_NS = 40.0
 EDGE_NS = 0.05
+
+# Sequencer timing: reset released at 8 ns, first step end at 26 ns, 82 steps
+# of search and handover, CAL_DONE on a CLK rise, the data path one fall later
+BENCH_WAIT_STEPS = 4
+STEP_NS = 12.0
+FIRST_STEP_END_NS = 26.0
+SEARCH_STEPS = 82
+RAMP_LEAD_NS = 26.0
 
 
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
+def settle_steps():
+    """The product's wait after the last trim, from the sequencer's source."""
+    text = (ROOT / "rtl" / "calseq.sv").read_text()
+    match = re.search(r"parameter\s+int\s+SETTLE_STEPS\s*=\s*(\d+)", text)
+    if not match:
+        raise MeasError("rtl/calseq.sv: no SETTLE_STEPS parameter")
+    return int(match.group(1))
+
+
+def ramp_start():
+    """Launch time of the ramp's first code, RAMP_LEAD_NS after CAL_DONE."""
+    steps = BENCH_WAIT_STEPS + SEARCH_STEPS - 1 + settle_steps()
+    return FIRST_STEP_END_NS + STEP_NS * steps + RAMP_LEAD_NS
+
+
 def schedule():
     """(time in ns, code) of every data change after CAL_DONE."""
-    events = [(RAMP_START_NS + PERIOD_NS * code, code) for code in range(256)]
-    stop = RAMP_START_NS + PERIOD_NS * 255 + HOLD_NS
+    start = ramp_start()
+    events = [(start + PERIOD_NS * code, code) for code in range(256)]
+    stop = start + PERIOD_NS * 255 + HOLD_NS
     return events, stop
 
 
@@ -105,8 +131,7 @@ def trim_probes():
 
 def harness_text():
     text = (ROOT / "benches" / "harness.inc").read_text()
-    text = text.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
-    return text.replace(".include benches/calseq.inc", ".include calseq.inc")
+    return text.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
 
 
 def deck(header, netlist, stop_ns, read_ns):
@@ -115,6 +140,7 @@ def deck(header, netlist, stop_ns, read_ns):
              f".include {header}",
              f".include {netlist}",
              harness_text(),
+             ".include calseq.inc",
              "VIP AVDD LOADP 0",
              "RLP LOADP OUTP 25",
              "CLP OUTP 0 1p",
@@ -133,7 +159,8 @@ def deck(header, netlist, stop_ns, read_ns):
               "set wr_vecnames",
               "option numdgt=7"]
     lines += wrap("save " + " ".join(saves))
-    lines.append(f"tran 20p {stop_ns:.1f}n {RAMP_START_NS - 20:.1f}n 500p")
+    lines.append(f"tran 20p {stop_ns:.1f}n {ramp_start() - 20:.1f}n 500p")
+    lines.append("rusage all")
     for net in trim_nets():
         lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
     for name, probe in probes.items():
@@ -188,7 +215,7 @@ def figures(directory, vdd):
 
     ramp = load(directory / "record.txt")
     clock = timing(ramp)
-    check_cal_done(ramp, clock.threshold, clock.runs[0].rise)
+    check_running(ramp, "cal_done", clock.threshold, clock.runs[0].rise)
     samples = ramp_samples(ramp)
     function, _ = function_error(samples)
     sampled = linearity(samples)
@@ -252,8 +279,19 @@ def main():
         print(f"calibrate: {error.args[0]} is not set", file=sys.stderr)
         return 2
 
-    calseq = (ROOT / "benches" / "calseq.inc").read_text().replace("$ROOT", str(ROOT))
-    (directory / "calseq.inc").write_text(calseq)
+    # sequencer with the bench's start-up wait, compiled into the run folder
+    build = subprocess.run(["iverilog", "-g2012", f"-Pcalseq_cosim.WAIT_STEPS={BENCH_WAIT_STEPS}",
+                            "-o", str(directory / "calseq_cosim"),
+                            str(ROOT / "rtl" / "calseq.sv"), str(ROOT / "rtl" / "calseq_cosim.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        print(f"calibrate: iverilog failed\n{build.stderr}", file=sys.stderr)
+        return 1
+    calseq = (ROOT / "benches" / "calseq.inc").read_text()
+    if "$RUN/calseq_cosim" not in calseq:
+        print("calibrate: benches/calseq.inc does not name $RUN/calseq_cosim", file=sys.stderr)
+        return 1
+    (directory / "calseq.inc").write_text(calseq.replace("$RUN", str(directory)))
     _, stop = schedule()
     (directory / "calibrate.sp").write_text(deck(header, netlist, stop, stop - 1.0))
 

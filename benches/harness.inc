@@ -1,14 +1,14 @@
 * ==============================================================================
-* harness.inc  supplies, clock, reset, reference and sequencer around dac8
+* harness.inc  supplies, clock, reference and data pins around dac8
 * ==============================================================================
-* Each deck adds its own data sources on DIN7..DIN0 and its own output loads
-* on OUTP and OUTN. The 250 MHz clock crosses half supply rising at
-* 2.025 ns + k x 4 ns. A deck changes its data with the clock fall, at k x 4 ns
-* with the same 50 ps edges, so that their breakpoints coincide; each code is
-* registered on the next rise.
+* Each deck adds its own data sources on DIN7..DIN0, its own output loads on
+* OUTP and OUTN, and the sequencer's ports: the sequencer itself (calseq.inc)
+* or the state that calibration leaves (state.inc). The 250 MHz clock crosses
+* half supply rising at 2.025 ns + k x 4 ns. A deck changes its data with the
+* clock fall, at k x 4 ns with the same 50 ps edges, so that their breakpoints
+* coincide; each code is registered on the next rise.
 
 .include cells/dac8.sp
-.include benches/calseq.inc
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -23,20 +23,10 @@ IIREF  AVDD IREF 20u
 RIREF  AVDD IREF 10Meg
 
 * ------------------------------------------------------------------------------
-* Clock and reset through 50 ohm
+* Clock through 50 ohm
 * ------------------------------------------------------------------------------
-* The generator plays a full-swing sine through the sequencer's 648 ns wait
-* and a square wave with 50 ps edges from then on. Both cross half supply
-* rising at the same instants. The square's four breakpoints a period nearly
-* double the CPU time of the quiet wait. The sine is handed over at a trough,
-* where both are at 0 V, 13 ns before the wait ends. A sine through the
-* searches stopped the zout and power decks with a time step too small.
-VSINE  CLKSINE 0 sin({vdd/2} {vdd/2} 250MEG 1.025n 0 270)
-VSQUARE CLKSQUARE 0 pulse(0 {vdd} 654n 50p 50p 1.95n 4n)
-BCLK   CLKSRC 0 v = time < 653.025e-9 ? v(CLKSINE) : v(CLKSQUARE)
+VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 RCLK   CLKSRC CLK 50
-VRST   RSTSRC 0 pwl(0 0 10n 0 10.05n {vdd})
-RRST   RSTSRC RST_N 50
 
 * ------------------------------------------------------------------------------
 * Data pins through 50 ohm
@@ -51,7 +41,7 @@ RD1    DIN1 D1 50
 RD0    DIN0 D0 50
 
 * ------------------------------------------------------------------------------
-* Macro and sequencer
+* Macro
 * ------------------------------------------------------------------------------
 XDAC   CLK D7 D6 D5 D4 D3 D2 D1 D0 DRSTN IREF OUTP OUTN
 + SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
@@ -62,12 +52,3 @@ XDAC   CLK D7 D6 D5 D4 D3 D2 D1 D0 DRSTN IREF OUTP OUTN
 + T9_3 T9_2 T9_1 T9_0 T10_3 T10_2 T10_1 T10_0 T11_3 T11_2 T11_1 T11_0 T12_3 T12_2 T12_1 T12_0
 + T13_3 T13_2 T13_1 T13_0 T14_3 T14_2 T14_1 T14_0 T15_3 T15_2 T15_1 T15_0
 + TR4 TR3 TR2 TR1 TR0 CMPCLK CMPEN CMPOUT AVDD DVDD 0 dac8
-
-XSEQ   CLK RST_N CMPOUT CAL_DONE DRSTN CMPEN CMPCLK SELB PARKB
-+ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1
-+ PARK15 PARK14 PARK13 PARK12 PARK11 PARK10 PARK9 PARK8 PARK7 PARK6 PARK5 PARK4 PARK3 PARK2 PARK1
-+ T15_3 T15_2 T15_1 T15_0 T14_3 T14_2 T14_1 T14_0 T13_3 T13_2 T13_1 T13_0 T12_3 T12_2 T12_1 T12_0
-+ T11_3 T11_2 T11_1 T11_0 T10_3 T10_2 T10_1 T10_0 T9_3 T9_2 T9_1 T9_0 T8_3 T8_2 T8_1 T8_0
-+ T7_3 T7_2 T7_1 T7_0 T6_3 T6_2 T6_1 T6_0 T5_3 T5_2 T5_1 T5_0 T4_3 T4_2 T4_1 T4_0
-+ T3_3 T3_2 T3_1 T3_0 T2_3 T2_2 T2_1 T2_0 T1_3 T1_2 T1_1 T1_0
-+ TR4 TR3 TR2 TR1 TR0 DVDD 0 calseq_bench

@@ -2,10 +2,14 @@ power: both supplies at 250 MS/s with a 23 MHz sine, calibration idle
 * ==============================================================================
 * power.sp  supply power with a coherent 23 MHz sine of codes
 * ==============================================================================
-* 23 cycles in 250 samples at 250 MS/s; 46 of them are played after CAL_DONE
-* and the average is taken over the last four whole cycles of the sine.
+* The sequencer's ports hold the state that calibration leaves, with every
+* trim at its top code, the most current that the cells can draw. From the
+* operating point the data path leaves reset at 8 ns; the codes are samples n
+* of a sine of 23 cycles in 250 samples at 250 MS/s, applied at 4n ns, and the
+* power is averaged over the last four whole cycles of the sine.
 
 .include benches/harness.inc
+.include benches/state.inc
 
 * ------------------------------------------------------------------------------
 * Loads: 25 ohm to VDDA and 1 pF on each output
@@ -20,66 +24,65 @@ CLN    OUTN 0 1p
 * ------------------------------------------------------------------------------
 * Data, 50 ps edges
 * ------------------------------------------------------------------------------
-VD7    DIN7 0 pwl(0 {vdd} 2576.00n {vdd} 2576.05n 0 2596.00n 0 2596.05n {vdd} 2620.00n {vdd}
-+ 2620.05n 0 2640.00n 0 2640.05n {vdd} 2664.00n {vdd} 2664.05n 0 2684.00n 0 2684.05n {vdd} 2708.00n
-+ {vdd} 2708.05n 0 2728.00n 0 2728.05n {vdd})
-VD6    DIN6 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2572.00n {vdd} 2572.05n 0 2576.00n 0 2576.05n {vdd}
-+ 2580.00n {vdd} 2580.05n 0 2592.00n 0 2592.05n {vdd} 2596.00n {vdd} 2596.05n 0 2600.00n 0 2600.05n
-+ {vdd} 2616.00n {vdd} 2616.05n 0 2620.00n 0 2620.05n {vdd} 2624.00n {vdd} 2624.05n 0 2636.00n 0
-+ 2636.05n {vdd} 2640.00n {vdd} 2640.05n 0 2644.00n 0 2644.05n {vdd} 2660.00n {vdd} 2660.05n 0
-+ 2664.00n 0 2664.05n {vdd} 2668.00n {vdd} 2668.05n 0 2680.00n 0 2680.05n {vdd} 2684.00n {vdd}
-+ 2684.05n 0 2688.00n 0 2688.05n {vdd} 2704.00n {vdd} 2704.05n 0 2724.00n 0 2724.05n {vdd} 2728.00n
-+ {vdd} 2728.05n 0 2732.00n 0 2732.05n {vdd})
-VD5    DIN5 0 pwl(0 0 2560.00n 0 2560.05n {vdd} 2568.00n {vdd} 2568.05n 0 2604.00n 0 2604.05n {vdd}
-+ 2612.00n {vdd} 2612.05n 0 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0 2692.00n 0 2692.05n
-+ {vdd} 2700.00n {vdd} 2700.05n 0 2708.00n 0 2708.05n {vdd} 2712.00n {vdd} 2712.05n 0 2728.00n 0
-+ 2728.05n {vdd} 2744.00n {vdd})
-VD4    DIN4 0 pwl(0 0 2560.00n 0 2560.05n {vdd} 2584.00n {vdd} 2584.05n 0 2604.00n 0 2604.05n {vdd}
-+ 2620.00n {vdd} 2620.05n 0 2624.00n 0 2624.05n {vdd} 2628.00n {vdd} 2628.05n 0 2632.00n 0 2632.05n
-+ {vdd} 2636.00n {vdd} 2636.05n 0 2640.00n 0 2640.05n {vdd} 2660.00n {vdd} 2660.05n 0 2668.00n 0
-+ 2668.05n {vdd} 2672.00n {vdd} 2672.05n 0 2676.00n 0 2676.05n {vdd} 2700.00n {vdd} 2700.05n 0
-+ 2708.00n 0 2708.05n {vdd} 2712.00n {vdd} 2712.05n 0 2720.00n 0 2720.05n {vdd} 2728.00n {vdd}
-+ 2728.05n 0 2736.00n 0 2736.05n {vdd} 2744.00n {vdd})
-VD3    DIN3 0 pwl(0 0 2564.00n 0 2564.05n {vdd} 2576.00n {vdd} 2576.05n 0 2580.00n 0 2580.05n {vdd}
-+ 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n {vdd} 2592.00n {vdd} 2592.05n 0 2596.00n 0 2596.05n
-+ {vdd} 2612.00n {vdd} 2612.05n 0 2620.00n 0 2620.05n {vdd} 2624.00n {vdd} 2624.05n 0 2636.00n 0
-+ 2636.05n {vdd} 2640.00n {vdd} 2640.05n 0 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0
-+ 2660.00n 0 2660.05n {vdd} 2664.00n {vdd} 2664.05n 0 2676.00n 0 2676.05n {vdd} 2680.00n {vdd}
-+ 2680.05n 0 2684.00n 0 2684.05n {vdd} 2696.00n {vdd} 2696.05n 0 2700.00n 0 2700.05n {vdd} 2704.00n
-+ {vdd} 2704.05n 0 2708.00n 0 2708.05n {vdd} 2716.00n {vdd} 2716.05n 0 2720.00n 0 2720.05n {vdd}
-+ 2728.00n {vdd} 2728.05n 0 2736.00n 0 2736.05n {vdd} 2740.00n {vdd} 2740.05n 0)
-VD2    DIN2 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2580.00n {vdd} 2580.05n 0 2588.00n 0 2588.05n {vdd}
-+ 2592.00n {vdd} 2592.05n 0 2600.00n 0 2600.05n {vdd} 2604.00n {vdd} 2604.05n 0 2612.00n 0 2612.05n
-+ {vdd} 2628.00n {vdd} 2628.05n 0 2632.00n 0 2632.05n {vdd} 2636.00n {vdd} 2636.05n 0 2644.00n 0
-+ 2644.05n {vdd} 2648.00n {vdd} 2648.05n 0 2660.00n 0 2660.05n {vdd} 2668.00n {vdd} 2668.05n 0
-+ 2680.00n 0 2680.05n {vdd} 2688.00n {vdd} 2688.05n 0 2692.00n 0 2692.05n {vdd} 2700.00n {vdd}
-+ 2700.05n 0 2708.00n 0 2708.05n {vdd} 2716.00n {vdd} 2716.05n 0 2720.00n 0 2720.05n {vdd} 2732.00n
-+ {vdd} 2732.05n 0 2736.00n 0 2736.05n {vdd} 2740.00n {vdd} 2740.05n 0)
-VD1    DIN1 0 pwl(0 0 2568.00n 0 2568.05n {vdd} 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n {vdd}
-+ 2596.00n {vdd} 2596.05n 0 2608.00n 0 2608.05n {vdd} 2628.00n {vdd} 2628.05n 0 2636.00n 0 2636.05n
-+ {vdd} 2644.00n {vdd} 2644.05n 0 2648.00n 0 2648.05n {vdd} 2652.00n {vdd} 2652.05n 0 2688.00n 0
-+ 2688.05n {vdd} 2692.00n {vdd} 2692.05n 0 2704.00n 0 2704.05n {vdd} 2708.00n {vdd} 2708.05n 0
-+ 2720.00n 0 2720.05n {vdd} 2724.00n {vdd} 2724.05n 0 2732.00n 0 2732.05n {vdd} 2740.00n {vdd}
-+ 2740.05n 0)
-VD0    DIN0 0 pwl(0 0 2556.00n 0 2556.05n {vdd} 2560.00n {vdd} 2560.05n 0 2564.00n 0 2564.05n {vdd}
-+ 2568.00n {vdd} 2568.05n 0 2572.00n 0 2572.05n {vdd} 2584.00n {vdd} 2584.05n 0 2588.00n 0 2588.05n
-+ {vdd} 2592.00n {vdd} 2592.05n 0 2596.00n 0 2596.05n {vdd} 2604.00n {vdd} 2604.05n 0 2608.00n 0
-+ 2608.05n {vdd} 2616.00n {vdd} 2616.05n 0 2636.00n 0 2636.05n {vdd} 2644.00n {vdd} 2644.05n 0
-+ 2648.00n 0 2648.05n {vdd} 2656.00n {vdd} 2656.05n 0 2664.00n 0 2664.05n {vdd} 2672.00n {vdd}
-+ 2672.05n 0 2676.00n 0 2676.05n {vdd} 2680.00n {vdd} 2680.05n 0 2688.00n 0 2688.05n {vdd} 2700.00n
-+ {vdd} 2700.05n 0 2704.00n 0 2704.05n {vdd} 2712.00n {vdd} 2712.05n 0 2716.00n 0 2716.05n {vdd}
-+ 2732.00n {vdd} 2732.05n 0 2740.00n 0 2740.05n {vdd} 2744.00n {vdd})
+VD7    DIN7 0 pwl(0 {vdd} 24.00n {vdd} 24.05n 0 44.00n 0 44.05n {vdd} 68.00n {vdd} 68.05n 0 88.00n 0
++ 88.05n {vdd} 112.00n {vdd} 112.05n 0 132.00n 0 132.05n {vdd} 156.00n {vdd} 156.05n 0 176.00n 0
++ 176.05n {vdd} 196.00n {vdd} 196.05n 0 220.00n 0 220.05n {vdd})
+VD6    DIN6 0 pwl(0 0 4.00n 0 4.05n {vdd} 20.00n {vdd} 20.05n 0 24.00n 0 24.05n {vdd} 28.00n {vdd}
++ 28.05n 0 40.00n 0 40.05n {vdd} 44.00n {vdd} 44.05n 0 48.00n 0 48.05n {vdd} 64.00n {vdd} 64.05n 0
++ 68.00n 0 68.05n {vdd} 72.00n {vdd} 72.05n 0 84.00n 0 84.05n {vdd} 88.00n {vdd} 88.05n 0 92.00n 0
++ 92.05n {vdd} 108.00n {vdd} 108.05n 0 112.00n 0 112.05n {vdd} 116.00n {vdd} 116.05n 0 128.00n 0
++ 128.05n {vdd} 132.00n {vdd} 132.05n 0 136.00n 0 136.05n {vdd} 152.00n {vdd} 152.05n 0 172.00n 0
++ 172.05n {vdd} 176.00n {vdd} 176.05n 0 180.00n 0 180.05n {vdd} 200.00n {vdd} 200.05n 0 216.00n 0
++ 216.05n {vdd} 220.00n {vdd} 220.05n 0)
+VD5    DIN5 0 pwl(0 0 8.00n 0 8.05n {vdd} 16.00n {vdd} 16.05n 0 52.00n 0 52.05n {vdd} 60.00n {vdd}
++ 60.05n 0 96.00n 0 96.05n {vdd} 104.00n {vdd} 104.05n 0 140.00n 0 140.05n {vdd} 148.00n {vdd}
++ 148.05n 0 156.00n 0 156.05n {vdd} 160.00n {vdd} 160.05n 0 176.00n 0 176.05n {vdd} 192.00n {vdd}
++ 192.05n 0 196.00n 0 196.05n {vdd} 204.00n {vdd} 204.05n 0 212.00n 0 212.05n {vdd})
+VD4    DIN4 0 pwl(0 0 8.00n 0 8.05n {vdd} 32.00n {vdd} 32.05n 0 52.00n 0 52.05n {vdd} 68.00n {vdd}
++ 68.05n 0 72.00n 0 72.05n {vdd} 76.00n {vdd} 76.05n 0 80.00n 0 80.05n {vdd} 84.00n {vdd} 84.05n 0
++ 88.00n 0 88.05n {vdd} 108.00n {vdd} 108.05n 0 116.00n 0 116.05n {vdd} 120.00n {vdd} 120.05n 0
++ 124.00n 0 124.05n {vdd} 148.00n {vdd} 148.05n 0 156.00n 0 156.05n {vdd} 160.00n {vdd} 160.05n 0
++ 168.00n 0 168.05n {vdd} 176.00n {vdd} 176.05n 0 184.00n 0 184.05n {vdd} 192.00n {vdd} 192.05n 0
++ 196.00n 0 196.05n {vdd} 204.00n {vdd} 204.05n 0)
+VD3    DIN3 0 pwl(0 0 12.00n 0 12.05n {vdd} 24.00n {vdd} 24.05n 0 28.00n 0 28.05n {vdd} 32.00n {vdd}
++ 32.05n 0 36.00n 0 36.05n {vdd} 40.00n {vdd} 40.05n 0 44.00n 0 44.05n {vdd} 60.00n {vdd} 60.05n 0
++ 68.00n 0 68.05n {vdd} 72.00n {vdd} 72.05n 0 84.00n 0 84.05n {vdd} 88.00n {vdd} 88.05n 0 96.00n 0
++ 96.05n {vdd} 104.00n {vdd} 104.05n 0 108.00n 0 108.05n {vdd} 112.00n {vdd} 112.05n 0 124.00n 0
++ 124.05n {vdd} 128.00n {vdd} 128.05n 0 132.00n 0 132.05n {vdd} 144.00n {vdd} 144.05n 0 148.00n 0
++ 148.05n {vdd} 152.00n {vdd} 152.05n 0 156.00n 0 156.05n {vdd} 164.00n {vdd} 164.05n 0 168.00n 0
++ 168.05n {vdd} 176.00n {vdd} 176.05n 0 184.00n 0 184.05n {vdd} 188.00n {vdd} 188.05n 0 196.00n 0
++ 196.05n {vdd} 200.00n {vdd} 200.05n 0 204.00n 0 204.05n {vdd} 208.00n {vdd} 208.05n 0 220.00n 0
++ 220.05n {vdd})
+VD2    DIN2 0 pwl(0 0 4.00n 0 4.05n {vdd} 28.00n {vdd} 28.05n 0 36.00n 0 36.05n {vdd} 40.00n {vdd}
++ 40.05n 0 48.00n 0 48.05n {vdd} 52.00n {vdd} 52.05n 0 60.00n 0 60.05n {vdd} 76.00n {vdd} 76.05n 0
++ 80.00n 0 80.05n {vdd} 84.00n {vdd} 84.05n 0 92.00n 0 92.05n {vdd} 96.00n {vdd} 96.05n 0 108.00n 0
++ 108.05n {vdd} 116.00n {vdd} 116.05n 0 128.00n 0 128.05n {vdd} 136.00n {vdd} 136.05n 0 140.00n 0
++ 140.05n {vdd} 148.00n {vdd} 148.05n 0 156.00n 0 156.05n {vdd} 164.00n {vdd} 164.05n 0 168.00n 0
++ 168.05n {vdd} 180.00n {vdd} 180.05n 0 184.00n 0 184.05n {vdd} 188.00n {vdd} 188.05n 0 200.00n 0
++ 200.05n {vdd} 204.00n {vdd} 204.05n 0 212.00n 0 212.05n {vdd})
+VD1    DIN1 0 pwl(0 0 16.00n 0 16.05n {vdd} 32.00n {vdd} 32.05n 0 36.00n 0 36.05n {vdd} 44.00n {vdd}
++ 44.05n 0 56.00n 0 56.05n {vdd} 76.00n {vdd} 76.05n 0 84.00n 0 84.05n {vdd} 92.00n {vdd} 92.05n 0
++ 96.00n 0 96.05n {vdd} 100.00n {vdd} 100.05n 0 136.00n 0 136.05n {vdd} 140.00n {vdd} 140.05n 0
++ 152.00n 0 152.05n {vdd} 156.00n {vdd} 156.05n 0 168.00n 0 168.05n {vdd} 172.00n {vdd} 172.05n 0
++ 180.00n 0 180.05n {vdd} 188.00n {vdd} 188.05n 0 208.00n 0 208.05n {vdd})
+VD0    DIN0 0 pwl(0 0 4.00n 0 4.05n {vdd} 8.00n {vdd} 8.05n 0 12.00n 0 12.05n {vdd} 16.00n {vdd}
++ 16.05n 0 20.00n 0 20.05n {vdd} 32.00n {vdd} 32.05n 0 36.00n 0 36.05n {vdd} 40.00n {vdd} 40.05n 0
++ 44.00n 0 44.05n {vdd} 52.00n {vdd} 52.05n 0 56.00n 0 56.05n {vdd} 64.00n {vdd} 64.05n 0 84.00n 0
++ 84.05n {vdd} 92.00n {vdd} 92.05n 0 96.00n 0 96.05n {vdd} 104.00n {vdd} 104.05n 0 112.00n 0 112.05n
++ {vdd} 120.00n {vdd} 120.05n 0 124.00n 0 124.05n {vdd} 128.00n {vdd} 128.05n 0 136.00n 0 136.05n
++ {vdd} 148.00n {vdd} 148.05n 0 152.00n 0 152.05n {vdd} 160.00n {vdd} 160.05n 0 164.00n 0 164.05n
++ {vdd} 180.00n {vdd} 180.05n 0 188.00n 0 188.05n {vdd} 192.00n {vdd} 192.05n 0 196.00n 0 196.05n
++ {vdd} 204.00n {vdd} 204.05n 0 208.00n 0 208.05n {vdd} 212.00n {vdd} 212.05n 0)
 
 .control
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+save v(clk) v(drstn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) i(vdvdd) i(vavdd) v(dvdd) v(avdd)
-tran 20p 2740n 2540n 500p
-rusage totcputime
+tran 20p 220n 0 500p
+rusage all
 
 let ioutp = i(vip)
 let ioutn = i(vin)
@@ -88,7 +91,7 @@ let ivdda = -i(vavdd)
 let vdd = v(dvdd)
 let vdda = v(avdd)
 let clk = v(clk)
-let cal_done = v(cal_done)
+let drstn = v(drstn)
 let d0 = v(d0)
 let d1 = v(d1)
 let d2 = v(d2)
@@ -97,6 +100,6 @@ let d4 = v(d4)
 let d5 = v(d5)
 let d6 = v(d6)
 let d7 = v(d7)
-wrdata power.txt clk cal_done d0 d1 d2 d3 d4 d5 d6 d7 ioutp ioutn ivdd ivdda vdd vdda
+wrdata power.txt clk drstn d0 d1 d2 d3 d4 d5 d6 d7 ioutp ioutn ivdd ivdda vdd vdda
 .endc
 .end

@@ -3,7 +3,7 @@
 # ==============================================================================
 """Static and dynamic figures of the DAC, computed from ngspice records."""
 
-from .clock import Event, Run, Timing, check_cal_done, crossings, logic_threshold, timing
+from .clock import Event, Run, Timing, check_running, crossings, logic_threshold, timing
 from .record import MeasError, Record, integrate, load
 from .static import Linearity, function_error, linearity, ramp_samples, staircase_levels
 from .startup import bias_settle
@@ -12,7 +12,7 @@ from .supply import output_impedance, supply_power
 
 __all__ = [
     "Event", "FullScale", "Linearity", "MeasError", "Record", "Run", "Timing",
-    "absolute_area", "bias_settle", "check_cal_done", "crossings", "full_scale", "function_error",
+    "absolute_area", "bias_settle", "check_running", "crossings", "full_scale", "function_error",
     "glitch_area", "integrate", "linearity", "load", "logic_threshold", "measure_step",
     "output_impedance", "ramp_samples", "staircase_levels", "supply_power", "timing",
 ]

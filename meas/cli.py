@@ -20,7 +20,7 @@ def step_figures(record, options):
 def zout_figures(record, options):
     impedance = output_impedance(record, settle=options.settle_ns * 1e-9,
                                  window=options.window_ns * 1e-9)
-    return [("cal_done", 1), ("zout_kohm", impedance * 1e-3)]
+    return [("data_path_running", 1), ("zout_kohm", impedance * 1e-3)]
 
 
 def power_figures(record, options):
@@ -28,7 +28,7 @@ def power_figures(record, options):
         raise MeasError("power needs --freq-mhz, the signal frequency")
     start = None if options.start_ns is None else options.start_ns * 1e-9
     power = supply_power(record, options.freq_mhz * 1e6, start)
-    return [("cal_done", 1), ("power_mw", power * 1e3)]
+    return [("data_path_running", 1), ("power_mw", power * 1e3)]
 
 
 def ramp_figures(record, options):
@@ -74,7 +74,7 @@ def parser():
     result.add_argument("--settle-ns", type=float, default=20.0,
                         help="zout: wait after the voltage step (default 20)")
     result.add_argument("--window-ns", type=float, default=None,
-                        help="zout: averaging window (default 5); "
+                        help="zout: averaging window, whole clock periods (default 16); "
                              "staircase: last part of each hold (default 2)")
     return result
 
@@ -82,7 +82,7 @@ def parser():
 def main(argv=None):
     options = parser().parse_args(argv)
     if options.window_ns is None:
-        options.window_ns = 2.0 if options.bench == "staircase" else 5.0
+        options.window_ns = 2.0 if options.bench == "staircase" else 16.0
     try:
         record = load(options.record)
         figures = BENCHES[options.bench](record, options)

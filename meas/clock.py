@@ -144,17 +144,19 @@ def timing(record):
 # ------------------------------------------------------------------------------
 # Calibration status
 # ------------------------------------------------------------------------------
-def check_cal_done(record, threshold, first_rise, until=None):
-    """Rejects a record whose cal_done is low at its first applied code.
+def check_running(record, column, threshold, first_rise, until=None):
+    """Rejects a record whose data path is not running at its first applied code.
 
-    cal_done must also stay high from there to `until`.
+    `column` is cal_done where the sequencer calibrates in the run, and drstn,
+    the data path's reset, where bench sources hold the state that calibration
+    leaves. It must also stay high from there to `until`.
     """
-    level = float(record.at("cal_done", first_rise))
+    level = float(record.at(column, first_rise))
     if level <= threshold:
-        raise MeasError(f"{record.source}: cal_done is low ({level:.3g} V) at the first "
+        raise MeasError(f"{record.source}: {column} is low ({level:.3g} V) at the first "
                         f"applied code, t = {first_rise * 1e9:.3f} ns")
     if until is not None:
-        _, values = record.window("cal_done", first_rise, min(until, record.end))
+        _, values = record.window(column, first_rise, min(until, record.end))
         if values.min() <= threshold:
-            raise MeasError(f"{record.source}: cal_done falls during the measurement")
+            raise MeasError(f"{record.source}: {column} falls during the measurement")
     return 1

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .clock import check_cal_done, timing
+from .clock import check_running, timing
 from .record import MeasError
 
 CODES = 256
@@ -71,7 +71,7 @@ def staircase_levels(record, window=LEVEL_WINDOW, min_periods=2):
     if last.hold < min_periods * clock.period:
         raise MeasError(f"{record.source}: record ends at {record.end * 1e9:.3f} ns, "
                         f"inside the hold of code 255")
-    check_cal_done(record, clock.threshold, runs[0].rise, last.end)
+    check_running(record, "cal_done", clock.threshold, runs[0].rise, last.end)
     levels = np.array([record.mean("idiff", run.end - window, run.end, "level window")
                        for run in runs])
     return levels
@@ -94,7 +94,7 @@ def ramp_samples(record, lead=SAMPLE_LEAD):
                         f"that follows code 255")
     ends = [run.end for run in runs[:-1]] + [clock.launches[following]]
     times = np.array(ends) - lead
-    check_cal_done(record, clock.threshold, runs[0].rise, times[-1])
+    check_running(record, "cal_done", clock.threshold, runs[0].rise, times[-1])
     return record.at("idiff", times)
 
 

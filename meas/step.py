@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .clock import check_cal_done, crossings, timing
+from .clock import check_running, crossings, timing
 from .record import MeasError, integrate
 
 LSB_DIFF = 20e-6
@@ -168,7 +168,7 @@ def excursion(record, name, event):
 
 def measure_step(record):
     """Figures of the step bench, as name and value pairs."""
-    record.require("ioutp", "ioutn", "cal_done", "vl", "vcs", "vdrain_idle")
+    record.require("ioutp", "ioutn", "drstn", "vl", "vcs", "vdrain_idle")
     clock = timing(record)
 
     # the four steps, both orders of each
@@ -182,7 +182,7 @@ def measure_step(record):
         events[key] = event
     first_rise = min(event.before.rise for event in events.values())
     last_end = max(event.after.end for event in events.values())
-    cal_done = check_cal_done(record, clock.threshold, first_rise, last_end)
+    running = check_running(record, "drstn", clock.threshold, first_rise, last_end)
 
     # full scale
     rise = full_scale(record, events["fs_rise"])
@@ -205,7 +205,7 @@ def measure_step(record):
     _, drain = record.window("vdrain_idle", first_rise, record.end)
 
     return [
-        ("cal_done", cal_done),
+        ("data_path_running", running),
         ("latency_ns", max(rise.latency, fall.latency) * 1e9),
         ("glitch_fas", max(glitch.values()) * 1e15),
         ("glitch_rise_fas", glitch["mid_rise"] * 1e15),

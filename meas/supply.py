@@ -5,21 +5,27 @@
 
 import numpy as np
 
-from .clock import check_cal_done, crossings, timing
+from .clock import check_running, crossings, timing
 from .record import MeasError, integrate
 
 ZOUT_CODE = 255
 MIN_VOLTAGE_STEP = 25e-3
 EDGE_MARGIN = 1e-9
 MIN_CODES = 8
+LSB_SINGLE = 10e-6
+FULL_SCALE_SHARE = 0.8
 
 
 # ------------------------------------------------------------------------------
 # Output impedance
 # ------------------------------------------------------------------------------
-def output_impedance(record, settle=20e-9, window=5e-9, code=ZOUT_CODE):
-    """dV / dI of OUTP from settled levels before and after its voltage step."""
-    record.require("voutp", "ioutp", "cal_done")
+def output_impedance(record, settle=20e-9, window=16e-9, code=ZOUT_CODE):
+    """dV / dI of OUTP from settled levels before and after its voltage step.
+
+    Both windows hold the same whole number of clock periods and start at the
+    same clock phase, so that clock feedthrough on the current cancels.
+    """
+    record.require("voutp", "ioutp", "drstn")
     clock = timing(record)
     voltage = record["voutp"]
     low, high = float(voltage.min()), float(voltage.max())
@@ -33,15 +39,23 @@ def output_impedance(record, settle=20e-9, window=5e-9, code=ZOUT_CODE):
                         f"not once")
     edge = float(edges[0])
 
-    # windows inside the hold of the code
-    before = (edge - EDGE_MARGIN - window, edge - EDGE_MARGIN)
-    after = (edge + settle, edge + settle + window)
+    # windows of whole periods inside the hold of the code
+    span = max(1, round(window / clock.period)) * clock.period
+    before = (edge - EDGE_MARGIN - span, edge - EDGE_MARGIN)
+    shift = np.ceil((edge + settle - before[0]) / clock.period) * clock.period
+    after = (before[0] + shift, before[0] + shift + span)
     record.check_window(after[0], after[1], "post-step window")
     holding = [run for run in clock.runs if run.t0 <= before[0] and after[1] <= run.end]
     if not holding or holding[0].code != code:
         raise MeasError(f"{record.source}: the voltage step does not fall inside a hold "
                         f"of code {code}")
-    check_cal_done(record, clock.threshold, holding[0].rise, after[1])
+    check_running(record, "drstn", clock.threshold, holding[0].rise, after[1])
+
+    # the output must carry the code, not the reset state of the data path
+    carried = record.mean("ioutp", *before)
+    if carried < FULL_SCALE_SHARE * code * LSB_SINGLE:
+        raise MeasError(f"{record.source}: ioutp is {carried * 1e6:.1f} uA before the step, "
+                        f"far below code {code}")
 
     dv = record.mean("voutp", *after) - record.mean("voutp", *before)
     di = record.mean("ioutp", *after) - record.mean("ioutp", *before)
@@ -56,7 +70,7 @@ def output_impedance(record, settle=20e-9, window=5e-9, code=ZOUT_CODE):
 # ------------------------------------------------------------------------------
 def supply_power(record, frequency, start=None):
     """Average VDD and VDDA power over whole periods of the signal."""
-    record.require("ivdd", "ivdda", "vdd", "vdda", "cal_done")
+    record.require("ivdd", "ivdda", "vdd", "vdda", "ioutp", "ioutn", "drstn")
     if not frequency > 0:
         raise MeasError("the signal frequency must be positive")
     clock = timing(record)
@@ -72,11 +86,19 @@ def supply_power(record, frequency, start=None):
     inside = (clock.rises >= first) & (clock.rises <= record.end)
     if not inside.any():
         raise MeasError(f"{record.source}: no CLK rise inside the power window")
-    distinct = len(set(clock.codes[inside].tolist()))
+    codes = clock.codes[inside].tolist()
+    distinct = len(set(codes))
     if distinct < MIN_CODES:
         raise MeasError(f"{record.source}: only {distinct} codes applied in the power "
                         f"window, the data path is not switching")
-    check_cal_done(record, clock.threshold, float(clock.rises[inside][0]), record.end)
+    check_running(record, "drstn", clock.threshold, float(clock.rises[inside][0]), record.end)
+
+    # the outputs must follow the codes
+    _, differential = record.window("idiff", first, record.end, "power window")
+    swing = float(differential.max() - differential.min())
+    if swing < FULL_SCALE_SHARE * 2 * 255 * LSB_SINGLE * (max(codes) - min(codes)) / 255:
+        raise MeasError(f"{record.source}: the differential current swings {swing * 1e6:.1f} uA, "
+                        f"far less than its codes ask")
 
     times = record.t
     power = record["vdd"] * record["ivdd"] + record["vdda"] * record["ivdda"]

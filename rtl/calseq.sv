@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module calseq #(
-    parameter int UNARY      = 15,
-    parameter int WAIT_STEPS = 54,    // steps of 12 ns for the bias to settle after reset
+    parameter int UNARY        = 15,
+    parameter int WAIT_STEPS   = 54,  // steps of 12 ns for the bias to settle after reset
     parameter int SETTLE_STEPS = 40   // steps of 12 ns for the cell currents to settle after the last trim
 ) (
     input  logic                   clk,
@@ -40,12 +40,14 @@ module calseq #(
     // --------------------------------------------------------------------------
     // Step timing
     // --------------------------------------------------------------------------
-    // One calibration step is three CLK periods. The comparator clock rises
-    // at phase 2 and the decision is taken at the end of it, so a trim change
-    // has 8 ns to settle while the comparator resets, and 4 ns to decide. With
-    // a 4 ns reset the comparator kept its previous decision against 2 mV.
+    // One calibration step is three CLK periods. The comparator clock is high
+    // in the last period and the decision is taken at the step's end, so a
+    // trim change has 8 ns to settle while the comparator resets, and 4 ns to
+    // decide. With a 4 ns reset the comparator kept its previous decision
+    // against 2 mV.
     logic [1:0] phase;
     logic       step_end;
+    logic       second;     // one CLK period into a step
 
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n)      phase <= '0;
@@ -54,12 +56,17 @@ module calseq #(
     end
 
     assign step_end = (phase == 2'd2);
+    assign second   = (phase == 2'd0);
 
     // --------------------------------------------------------------------------
     // Sequence state
     // --------------------------------------------------------------------------
+    // A cell is handed over in one step: at its first edge the previous cell
+    // leaves park and the next one is selected, one CLK period later the
+    // previous one leaves the bus and the next one is parked with its first
+    // trial. The trial then settles for four periods before the first decision.
     typedef enum logic [2:0] {
-        WAIT, SELECT, PARK, SEARCH, UNPARK, DESELECT, SETTLE, DONE
+        WAIT, HANDOVER, SEARCH, RELEASE, SETTLE, DONE
     } state_t;
 
     state_t     state;
@@ -104,66 +111,42 @@ module calseq #(
                 WAIT: begin
                     wait_count <= wait_count + 7'd1;
                     if (wait_count == 7'(WAIT_STEPS - 1)) begin
-                        state  <= SELECT;
-                        cmp_en <= 1'b1;
+                        sel_binary <= 1'b1;
+                        cmp_en     <= 1'b1;
+                        state      <= HANDOVER;
                     end
                 end
 
-                // Next cell to CALA; the previous one leaves the bus here too
-                SELECT: begin
-                    if (is_ref) sel_binary <= 1'b1;
-                    else        sel[unit-1] <= 1'b1;
-                    if (unit == 5'd1)     sel_binary   <= 1'b0;
-                    else if (unit > 5'd1) sel[unit-2]  <= 1'b0;
-                    state <= PARK;
-                end
-
-                // Park and apply the first trial together
-                PARK: begin
-                    if (is_ref) begin
-                        park_binary <= 1'b1;
-                        trim_ref    <= 5'd16;
-                        bit_index   <= 3'd4;
-                    end else begin
-                        park[unit-1]          <= 1'b1;
-                        trim[4*(unit-1) +: 4] <= 4'd8;
-                        bit_index             <= 3'd3;
-                    end
-                    code  <= '0;
-                    state <= SEARCH;
-                end
+                HANDOVER: state <= SEARCH;
 
                 // The comparator judges the trial applied at the last step end
                 SEARCH: begin
-                    if (bit_index == 3'd0) begin
-                        if (is_ref) trim_ref <= final_code;
-                        else        trim[4*(unit-1) +: 4] <= final_code[3:0];
-                        state <= UNPARK;
-                    end else begin
+                    code <= decided;
+                    if (bit_index != 3'd0) begin
                         if (is_ref) trim_ref <= decided | (5'd1 << (bit_index - 3'd1));
                         else        trim[4*(unit-1) +: 4] <= 4'(decided | (5'd1 << (bit_index - 3'd1)));
                         bit_index <= bit_index - 3'd1;
-                    end
-                    code <= decided;
-                end
-
-                // Release park a step before the cell leaves the bus
-                UNPARK: begin
-                    if (is_ref) park_binary <= 1'b0;
-                    else        park[unit-1] <= 1'b0;
-                    if (unit == 5'(UNARY)) begin
-                        state <= DESELECT;
                     end else begin
-                        unit  <= unit + 5'd1;
-                        state <= SELECT;
+                        if (is_ref) trim_ref <= final_code;
+                        else        trim[4*(unit-1) +: 4] <= final_code[3:0];
+
+                        // first half of the handover: park released, next cell selected
+                        if (is_ref) park_binary  <= 1'b0;
+                        else        park[unit-1] <= 1'b0;
+                        if (unit == 5'(UNARY)) begin
+                            state <= RELEASE;
+                        end else begin
+                            sel[unit] <= 1'b1;
+                            unit      <= unit + 5'd1;
+                            state     <= HANDOVER;
+                        end
                     end
                 end
 
-                DESELECT: begin
-                    sel[UNARY-1] <= 1'b0;
-                    cmp_en       <= 1'b0;
-                    wait_count   <= '0;
-                    state        <= SETTLE;
+                RELEASE: begin
+                    cmp_en     <= 1'b0;
+                    wait_count <= '0;
+                    state      <= SETTLE;
                 end
 
                 SETTLE: begin
@@ -173,6 +156,29 @@ module calseq #(
                         state    <= DONE;
                     end
                 end
+
+                default: ;
+            endcase
+        end else if (second) begin
+            case (state)
+                // second half of the handover: previous cell off the bus, this one
+                // parked with the trial of its top bit
+                HANDOVER: begin
+                    if (unit == 5'd1)      sel_binary  <= 1'b0;
+                    else if (unit > 5'd1)  sel[unit-2] <= 1'b0;
+                    if (is_ref) begin
+                        park_binary <= 1'b1;
+                        trim_ref    <= 5'd16;
+                        bit_index   <= 3'd4;
+                    end else begin
+                        park[unit-1]          <= 1'b1;
+                        trim[4*(unit-1) +: 4] <= 4'd8;
+                        bit_index             <= 3'd3;
+                    end
+                    code <= '0;
+                end
+
+                RELEASE: sel[UNARY-1] <= 1'b0;
 
                 default: ;
             endcase

@@ -9,7 +9,11 @@
 //           sel[14:0] park[14:0] trim[59:0] trim_ref[4:0]
 // The outputs are cut into words of at most 32 bits, because d_cosim with
 // Icarus stalls on a wider port whose width is no multiple of 32.
-module calseq_cosim (
+// WAIT_STEPS is set by the benches that start from the operating point, where
+// the bias has nothing left to settle; the product keeps the sequencer's own.
+module calseq_cosim #(
+    parameter int WAIT_STEPS = 54
+) (
     input  logic [2:0]  pins_in,
     output logic [31:0] pins_out_3,
     output logic [31:0] pins_out_2,
@@ -21,7 +25,7 @@ module calseq_cosim (
     logic [59:0] trim;
     logic [4:0]  trim_ref;
 
-    calseq sequencer (
+    calseq #(.WAIT_STEPS(WAIT_STEPS)) sequencer (
         .clk         (pins_in[2]),
         .rst_n       (pins_in[1]),
         .cmp_out     (pins_in[0]),

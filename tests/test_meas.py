@@ -49,11 +49,13 @@ def tail_response(lsbs, tau, delay=DELAY, rise=RAMP):
 
 
 def build(runs, period=PERIOD, high=HIGH, responses=None, after=20e-9, dt=10e-12,
-          output_lag=0.0, cal_done=True):
+          output_lag=0.0, ready="cal_done", running=True):
     """Record of a DAC that plays `runs` of (code, periods).
 
     D changes on the CLK fall, is registered on the next rise and launched on
     the fall after it. `responses` maps a run index to a step response.
+    `ready` names the column that shows the data path running: cal_done of a
+    calibrating run, or drstn where bench sources hold the calibrated state.
     """
     codes = np.concatenate([[code] * count for code, count in runs])
     rises = START + period * np.arange(len(codes))
@@ -104,7 +106,7 @@ def build(runs, period=PERIOD, high=HIGH, responses=None, after=20e-9, dt=10e-12
         steered += delta * shape(t - start)
     columns["ioutp"] = KEEP + LSB * steered
     columns["ioutn"] = KEEP + LSB * (256 - steered)
-    columns["cal_done"] = np.full(len(t), high if cal_done else 0.0)
+    columns[ready] = np.full(len(t), high if running else 0.0)
     return columns, t0
 
 
@@ -113,7 +115,7 @@ MID_RISE, MID_FALL, FS_RISE, FS_FALL = 1, 2, 4, 5
 
 
 def step_columns(responses=None, **options):
-    columns, t0 = build(STEP_RUNS, responses=responses, **options)
+    columns, t0 = build(STEP_RUNS, responses=responses, ready="drstn", **options)
     t = columns["time"]
     columns["vl"] = 0.45 + 20e-3 * np.interp(t, [t0[FS_RISE] + 0.3e-9, t0[FS_RISE] + 0.8e-9,
                                                   t0[FS_RISE] + 3e-9], [0, 1, 0])
@@ -352,7 +354,7 @@ CLEAN_LATENCY = PERIOD / 2 + DELAY + RAMP / 2
 def test_clean_steps():
     columns, _ = step_columns()
     result = figures(meas.measure_step(Record(columns)))
-    assert result["cal_done"] == 1
+    assert result["data_path_running"] == 1
     assert result["glitch_rise_fas"] == pytest.approx(CLEAN_GLITCH * 1e15, rel=1e-6)
     assert result["glitch_fall_fas"] == pytest.approx(CLEAN_GLITCH * 1e15, rel=1e-6)
     assert result["settle_ns"] == pytest.approx(CLEAN_SETTLE * 1e9, rel=1e-6)
@@ -473,7 +475,7 @@ def test_step_cut_before_window():
     ([(127, 10), (128, 10), (0, 25), (255, 25), (0, 25)], "128 to code 127"),
 ])
 def test_step_lacking_an_order(runs, missing):
-    columns, t0 = build(runs)
+    columns, t0 = build(runs, ready="drstn")
     for name in ("vl", "vcs", "vdrain_idle"):
         columns[name] = np.zeros(len(columns["time"]))
     with pytest.raises(MeasError, match=missing):
@@ -495,9 +497,9 @@ def test_swapped_sign_step_is_rejected():
         meas.measure_step(Record(columns))
 
 
-def test_step_with_cal_done_low():
-    columns, _ = step_columns(cal_done=False)
-    with pytest.raises(MeasError, match="cal_done is low"):
+def test_step_with_data_path_in_reset():
+    columns, _ = step_columns(running=False)
+    with pytest.raises(MeasError, match="drstn is low"):
         meas.measure_step(Record(columns))
 
 
@@ -505,7 +507,7 @@ def test_step_with_cal_done_low():
 # Output impedance
 # ------------------------------------------------------------------------------
 def zout_columns(impedance=50e3, tail=40e-9):
-    columns, t0 = build([(128, 4), (255, 25)])
+    columns, t0 = build([(128, 4), (255, 25)], ready="drstn")
     t = columns["time"]
     step_at = t0[1] + 60e-9
     voltage = 1.5 + 0.05 * np.clip((t - step_at) / 100e-12, 0, 1)
@@ -526,6 +528,21 @@ def test_zout_cut_before_post_step_window():
         meas.output_impedance(Record(zout_columns(tail=22e-9)))
 
 
+def test_zout_ignores_clock_ripple():
+    columns = zout_columns()
+    t = columns["time"]
+    columns["ioutp"] = columns["ioutp"] + 3e-6 * np.sin(2 * np.pi * t / PERIOD) ** 8
+    impedance = meas.output_impedance(Record(columns))
+    assert impedance == pytest.approx(50e3, rel=1e-3)
+
+
+def test_zout_rejects_output_left_at_reset_code():
+    columns = zout_columns()
+    columns["ioutp"] = columns["ioutp"] - LSB * 255
+    with pytest.raises(MeasError, match="far below code 255"):
+        meas.output_impedance(Record(columns))
+
+
 def test_zout_without_step():
     columns = zout_columns()
     columns["voutp"] = np.full(len(columns["time"]), 1.5)
@@ -536,7 +553,7 @@ def test_zout_without_step():
 # ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
-def power_columns(periods=4.37, codes_switch=True, cal_done=True):
+def power_columns(periods=4.37, codes_switch=True, running=True):
     frequency = 250e6 * 3 / 32
     count = int(periods / frequency / PERIOD) + 1
     if codes_switch:
@@ -545,7 +562,7 @@ def power_columns(periods=4.37, codes_switch=True, cal_done=True):
     else:
         codes = np.full(count, 128)
     columns, _ = build([(int(code), 1) for code in codes], after=2e-9, dt=20e-12,
-                       cal_done=cal_done)
+                       ready="drstn", running=running)
     t = columns["time"]
     phase = 2 * np.pi * frequency * t
     columns["vdd"] = np.full(len(t), 1.2)
@@ -571,9 +588,17 @@ def test_power_rejects_static_codes():
         meas.supply_power(Record(columns), frequency)
 
 
-def test_power_rejects_cal_done_low():
-    columns, frequency = power_columns(cal_done=False)
-    with pytest.raises(MeasError, match="cal_done is low"):
+def test_power_rejects_data_path_in_reset():
+    columns, frequency = power_columns(running=False)
+    with pytest.raises(MeasError, match="drstn is low"):
+        meas.supply_power(Record(columns), frequency)
+
+
+def test_power_rejects_outputs_that_do_not_follow():
+    columns, frequency = power_columns()
+    columns["ioutp"] = np.full(len(columns["time"]), KEEP + LSB * 128)
+    columns["ioutn"] = np.full(len(columns["time"]), KEEP + LSB * 128)
+    with pytest.raises(MeasError, match="swings"):
         meas.supply_power(Record(columns), frequency)
 
 
@@ -591,7 +616,7 @@ def test_cli_step(tmp_path):
     done = run_cli("step", write(tmp_path / "step.txt", columns))
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert list(printed) == ["cal_done", "latency_ns", "glitch_fas", "glitch_rise_fas",
+    assert list(printed) == ["data_path_running", "latency_ns", "glitch_fas", "glitch_rise_fas",
                              "glitch_fall_fas", "settle_ns", "vl_bump_mv",
                              "vdrain_idle_max_v", "vcs_excursion_mv"]
     assert float(printed["settle_ns"]) == pytest.approx(CLEAN_SETTLE * 1e9, rel=1e-5)
@@ -606,18 +631,18 @@ def test_cli_unparsed_line_prints_no_figure(tmp_path):
     assert "unparsed" in done.stderr
 
 
-def test_cli_cal_done_low_prints_no_figure(tmp_path):
-    columns, _ = step_columns(dt=20e-12, cal_done=False)
+def test_cli_data_path_in_reset_prints_no_figure(tmp_path):
+    columns, _ = step_columns(dt=20e-12, running=False)
     done = run_cli("step", write(tmp_path / "step.txt", columns))
     assert done.returncode != 0
     assert done.stdout == ""
-    assert "cal_done" in done.stderr
+    assert "drstn" in done.stderr
 
 
 def test_cli_zout_and_power(tmp_path):
     done = run_cli("zout", write(tmp_path / "zout.txt", zout_columns()))
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["cal_done = 1", "zout_kohm = 50"]
+    assert done.stdout.splitlines() == ["data_path_running = 1", "zout_kohm = 50"]
     columns, frequency = power_columns()
     done = run_cli("power", write(tmp_path / "power.txt", columns),
                    "--freq-mhz", frequency / 1e6)

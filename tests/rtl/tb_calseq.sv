@@ -47,6 +47,51 @@ module tb_calseq;
         cmp_out <= (cala + offset_lsb > ref_current());
     end
 
+    // Bus order: a parked cell is always selected, one cell at most is parked,
+    // and at each decision the parked cell is alone on CALA
+    int parked, selected;
+
+    always @(negedge clk) begin
+        parked   = park_binary;
+        selected = sel_binary;
+        if (park_binary && !sel_binary) begin
+            $display("FAIL binary group parked off the bus at %0t ns", $time);
+            failures++;
+        end
+        for (int k = 0; k < UNARY; k++) begin
+            parked   += park[k];
+            selected += sel[k];
+            if (park[k] && !sel[k]) begin
+                $display("FAIL cell %0d parked off the bus at %0t ns", k + 1, $time);
+                failures++;
+            end
+        end
+        if (parked > 1 || selected > 2) begin
+            $display("FAIL %0d cells parked and %0d selected at %0t ns", parked, selected, $time);
+            failures++;
+        end
+    end
+
+    always @(posedge cmp_clk) begin
+        if (parked != 1 || selected != 1) begin
+            $display("FAIL decision with %0d cells parked and %0d selected at %0t ns",
+                     parked, selected, $time);
+            failures++;
+        end
+    end
+
+    // Start-up wait and settling wait of the product's defaults
+    localparam real STEP_NS = 12.0;
+    realtime release_time, select_time, unpark_time, done_time;
+
+    initial begin
+        @(posedge rst_n) release_time = $realtime;
+        @(posedge sel_binary) select_time = $realtime;
+    end
+
+    always @(negedge park[UNARY-1]) unpark_time = $realtime;
+    always @(posedge cal_done) done_time = $realtime;
+
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         cmp_out = 1'b0;
@@ -72,7 +117,23 @@ module tb_calseq;
             $display("FAIL data path still in reset");
             failures++;
         end
-        $display("ref code %0d, offset %f LSB, done at %0t ns", trim_ref, offset_lsb, $time);
+        if (select_time - release_time < dut.WAIT_STEPS * STEP_NS
+            || select_time - release_time > (dut.WAIT_STEPS + 2) * STEP_NS) begin
+            $display("FAIL first selection %0.1f ns after reset release, wait of %0d steps",
+                     select_time - release_time, dut.WAIT_STEPS);
+            failures++;
+        end
+        if (dut.WAIT_STEPS != 54) begin
+            $display("FAIL start-up wait of %0d steps, not the product's 54", dut.WAIT_STEPS);
+            failures++;
+        end
+        if (done_time - unpark_time < dut.SETTLE_STEPS * STEP_NS) begin
+            $display("FAIL CAL_DONE %0.1f ns after the last trim, wait of %0d steps",
+                     done_time - unpark_time, dut.SETTLE_STEPS);
+            failures++;
+        end
+        $display("ref code %0d, offset %f LSB, selected at %0.1f ns, done at %0t ns",
+                 trim_ref, offset_lsb, select_time, $time);
         $display("failures = %0d", failures);
         $finish;
     end
