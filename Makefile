@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 RTL_BUILD := build/rtl
 RTL       := rtl/calseq.sv
 
-.PHONY: all rtl netlists tables test test-meas test-rtl signoff check tt clean
+.PHONY: all rtl netlists tables layout layout-png test test-meas test-rtl signoff check tt clean
 
 all: rtl netlists
 
@@ -32,6 +32,17 @@ netlists:
 	$(PYTHON) tools/gen_csarray.py
 	$(PYTHON) tools/gen_calseq_inc.py
 	git diff --exit-code -- cells/dac8.sp cells/csarray.sp benches/calseq.inc
+
+# ------------------------------------------------------------------------------
+# Drawn current-source array; the picture in doc/ is committed
+# ------------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+
+layout:
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tools/draw_csarray.py
+
+layout-png: layout
+	$(PYTHON_EXE) tools/draw_csarray.py --png doc/csarray.png
 
 # ------------------------------------------------------------------------------
 # gm/ID and delay tables from ngspice sweeps
