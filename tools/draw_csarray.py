@@ -34,6 +34,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -428,7 +429,13 @@ def main():
     output.parent.mkdir(parents=True, exist_ok=True)
     devices_path = output.with_name("csarray_devices.gds")
     python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, __file__, "--pcells", str(devices_path)], check=True)
+
+    # The kit's PCell library writes and deletes its preprocessed modules by a
+    # fixed name in the temporary folder, so two builds at once break each
+    # other. Each build gets a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        subprocess.run([python, __file__, "--pcells", str(devices_path)], check=True,
+                       env=os.environ | {"TMPDIR": scratch})
 
     grid = place_units()
     top = draw(grid, read_pcells(devices_path))
