@@ -69,8 +69,12 @@ test-rtl: $(RTL_BUILD)/tb_calseq
 # ------------------------------------------------------------------------------
 # Sign-off and the main job
 # ------------------------------------------------------------------------------
-signoff: rtl
-	$(SIGNOFF) run signoff/dac.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 

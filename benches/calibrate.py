@@ -60,10 +60,29 @@ def settle_steps():
     return int(match.group(1))
 
 
+def cal_done_time():
+    """The CLK rise at which CAL_DONE is expected."""
+    steps = BENCH_WAIT_STEPS + SEARCH_STEPS - 1 + settle_steps()
+    return FIRST_STEP_END_NS + STEP_NS * steps
+
+
 def ramp_start():
     """Launch time of the ramp's first code, RAMP_LEAD_NS after CAL_DONE."""
-    steps = BENCH_WAIT_STEPS + SEARCH_STEPS - 1 + settle_steps()
-    return FIRST_STEP_END_NS + STEP_NS * steps + RAMP_LEAD_NS
+    return cal_done_time() + RAMP_LEAD_NS
+
+
+def clock_sources():
+    """A sine through the calibration and a square wave from 10 ns before CAL_DONE.
+
+    Both cross half supply rising at 2.025 ns + k x 4 ns and sit at 0 V at
+    1.025 ns + k x 4 ns, where the generator hands over. The square's four
+    breakpoints a period cost 30 % more CPU time in the quiet calibration; a
+    sine through the running data path costs more Newton iterations instead.
+    """
+    handover = 1.025 + PERIOD_NS * ((cal_done_time() - 10 - 1.025) // PERIOD_NS)
+    return ["VSINE   CLKSINE 0 sin({vdd/2} {vdd/2} 250MEG 1.025n 0 270)",
+            "VSQUARE CLKSQUARE 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)",
+            f"BCLK    CLKSRC 0 v = time < {handover:.3f}e-9 ? v(CLKSINE) : v(CLKSQUARE)"]
 
 
 def schedule():
@@ -141,6 +160,7 @@ def deck(header, netlist, stop_ns, read_ns):
              f".include {netlist}",
              harness_text(),
              ".include calseq.inc",
+             *clock_sources(),
              "VIP AVDD LOADP 0",
              "RLP LOADP OUTP 25",
              "CLP OUTP 0 1p",

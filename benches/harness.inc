@@ -1,12 +1,12 @@
 * ==============================================================================
 * harness.inc  supplies, clock, reference and data pins around dac8
 * ==============================================================================
-* Each deck adds its own data sources on DIN7..DIN0, its own output loads on
-* OUTP and OUTN, and the sequencer's ports: the sequencer itself (calseq.inc)
-* or the state that calibration leaves (state.inc). The 250 MHz clock crosses
-* half supply rising at 2.025 ns + k x 4 ns. A deck changes its data with the
-* clock fall, at k x 4 ns with the same 50 ps edges, so that their breakpoints
-* coincide; each code is registered on the next rise.
+* Each deck adds its own clock generator on CLKSRC, data sources on DIN7..DIN0,
+* output loads on OUTP and OUTN, and the sequencer's ports: the sequencer
+* itself (calseq.inc) or the state that calibration leaves (state.inc). The
+* 250 MHz clock crosses half supply rising at 2.025 ns + k x 4 ns. A deck
+* changes its data with the clock fall, at k x 4 ns with the same 50 ps edges,
+* so that their breakpoints coincide; each code is registered on the next rise.
 
 .include cells/dac8.sp
 
@@ -23,9 +23,8 @@ IIREF  AVDD IREF 20u
 RIREF  AVDD IREF 10Meg
 
 * ------------------------------------------------------------------------------
-* Clock through 50 ohm
+* Clock through 50 ohm, from the deck's generator on CLKSRC
 * ------------------------------------------------------------------------------
-VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 RCLK   CLKSRC CLK 50
 
 * ------------------------------------------------------------------------------

@@ -12,6 +12,11 @@ power: both supplies at 250 MS/s with a 23 MHz sine, calibration idle
 .include benches/state.inc
 
 * ------------------------------------------------------------------------------
+* Clock, 50 ps edges
+* ------------------------------------------------------------------------------
+VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+
+* ------------------------------------------------------------------------------
 * Loads: 25 ohm to VDDA and 1 pF on each output
 * ------------------------------------------------------------------------------
 VIP    AVDD LOADP 0

@@ -15,6 +15,11 @@ step: midscale and full-scale steps in the state after calibration
 .include benches/state.inc
 
 * ------------------------------------------------------------------------------
+* Clock, 50 ps edges
+* ------------------------------------------------------------------------------
+VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+
+* ------------------------------------------------------------------------------
 * Loads: 25 ohm to VDDA and 1 pF on each output
 * ------------------------------------------------------------------------------
 VIP    AVDD LOADP 0

@@ -5,18 +5,27 @@ zout: single-ended output impedance at full scale
 * The sequencer's ports hold the state that calibration leaves, with every
 * trim at its top code: the most current through the output cascodes gives
 * their lowest output resistance. From the operating point the data path
-* leaves reset at 8 ns, when code 255 is applied, and it reaches OUTP at 12
-* ns. OUTP is held at 1.5 V by the bench and stepped to 1.55 V at 62 ns; the
-* impedance is the voltage step over the change of the settled current, both
-* read over whole clock periods.
+* leaves reset at 8 ns, when code 255 is applied, and it reaches OUTP at
+* 12 ns. The clock then stops low after five periods, so the code is held
+* static and the figure is the DC impedance. OUTP is held at 1.5 V by the
+* bench and stepped to 1.55 V at 800 ns, once the bias lines have settled
+* from the start of the data path; the impedance is the voltage step over
+* the change of the current settled 1 us later. The step couples into VBOC
+* through the output cascodes, which recovers with some 100 ns, so a reading
+* 20 ns after the step gives a tenth of the DC figure.
 
 .include benches/harness.inc
 .include benches/state.inc
 
 * ------------------------------------------------------------------------------
+* Clock, five periods with 50 ps edges
+* ------------------------------------------------------------------------------
+VCLK   CLKSRC 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n 5)
+
+* ------------------------------------------------------------------------------
 * Outputs: OUTP held and stepped, OUTN into its normal load
 * ------------------------------------------------------------------------------
-VHOLD  HOLD 0 pwl(0 1.5 62n 1.5 62.1n 1.55)
+VHOLD  HOLD 0 pwl(0 1.5 800n 1.5 800.1n 1.55)
 VIP    HOLD OUTP 0
 VIN    AVDD LOADN 0
 RLN    LOADN OUTN 25
@@ -39,8 +48,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* Gear integration here: with the static circuit taking 2 ns steps, the
+* trapezoidal rule kept the current of the held output ringing by +/-7 uA
+* after the voltage step.
+option method=gear
 save v(clk) v(drstn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) i(vip) i(vin)
-tran 20p 104n 0 500p
+tran 20p 1840n 0 2n
 rusage all
 
 let ioutp = i(vip)

@@ -14,6 +14,7 @@ EDGE_MARGIN = 1e-9
 MIN_CODES = 8
 LSB_SINGLE = 10e-6
 FULL_SCALE_SHARE = 0.8
+DRIFT_SHARE = 0.05
 
 
 # ------------------------------------------------------------------------------
@@ -62,6 +63,15 @@ def output_impedance(record, settle=20e-9, window=16e-9, code=ZOUT_CODE):
     if dv <= 0 and di >= 0 or dv >= 0 and di <= 0:
         raise MeasError(f"{record.source}: ioutp does not follow voutp "
                         f"(dV {dv * 1e3:+.2f} mV, dI {di * 1e9:+.3f} nA)")
+
+    # a current still settling on either side of the step would be read as impedance
+    for window, where in ((before, "before"), (after, "after")):
+        earlier = (window[0] - span, window[0])
+        record.check_window(*earlier, f"drift window {where} the step")
+        drift = record.mean("ioutp", *window) - record.mean("ioutp", *earlier)
+        if abs(drift) > DRIFT_SHARE * abs(di):
+            raise MeasError(f"{record.source}: ioutp drifts {drift * 1e9:+.2f} nA {where} the "
+                            f"step, against a response of {di * 1e9:+.2f} nA")
     return dv / di
 
 

@@ -536,6 +536,24 @@ def test_zout_ignores_clock_ripple():
     assert impedance == pytest.approx(50e3, rel=1e-3)
 
 
+def test_zout_rejects_a_current_still_settling():
+    columns = zout_columns()
+    t = columns["time"]
+    columns["ioutp"] = columns["ioutp"] + 3e-6 * np.exp(-t / 40e-9)
+    with pytest.raises(MeasError, match="drifts"):
+        meas.output_impedance(Record(columns))
+
+
+def test_zout_rejects_a_current_settling_after_the_step():
+    columns = zout_columns()
+    t = columns["time"]
+    step_at = t[np.argmax(columns["voutp"] > 1.5)]
+    columns["ioutp"] = columns["ioutp"] - 0.5e-6 * np.exp(-np.maximum(t - step_at, 0) / 10e-9) \
+        * (t > step_at)
+    with pytest.raises(MeasError, match="drifts .* after the step"):
+        meas.output_impedance(Record(columns))
+
+
 def test_zout_rejects_output_left_at_reset_code():
     columns = zout_columns()
     columns["ioutp"] = columns["ioutp"] - LSB * 255
