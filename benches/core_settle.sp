@@ -30,66 +30,66 @@ XARRAY
 + RSPARE B3S B2S B1S B0S BXS
 + VBN 0 csarray
 VSPARE RSPARE 0 0.3
-XT1_3 U1T3 U1S VDD 0 trim
-XT1_2 U1T2 U1S 0 0 trim
-XT1_1 U1T1 U1S 0 0 trim
-XT1_0 U1T0 U1S 0 0 trim
-XT2_3 U2T3 U2S VDD 0 trim
-XT2_2 U2T2 U2S 0 0 trim
-XT2_1 U2T1 U2S 0 0 trim
-XT2_0 U2T0 U2S 0 0 trim
-XT3_3 U3T3 U3S VDD 0 trim
-XT3_2 U3T2 U3S 0 0 trim
-XT3_1 U3T1 U3S 0 0 trim
-XT3_0 U3T0 U3S 0 0 trim
-XT4_3 U4T3 U4S VDD 0 trim
-XT4_2 U4T2 U4S 0 0 trim
-XT4_1 U4T1 U4S 0 0 trim
-XT4_0 U4T0 U4S 0 0 trim
-XT5_3 U5T3 U5S VDD 0 trim
-XT5_2 U5T2 U5S 0 0 trim
-XT5_1 U5T1 U5S 0 0 trim
-XT5_0 U5T0 U5S 0 0 trim
-XT6_3 U6T3 U6S VDD 0 trim
-XT6_2 U6T2 U6S 0 0 trim
-XT6_1 U6T1 U6S 0 0 trim
-XT6_0 U6T0 U6S 0 0 trim
-XT7_3 U7T3 U7S VDD 0 trim
-XT7_2 U7T2 U7S 0 0 trim
-XT7_1 U7T1 U7S 0 0 trim
-XT7_0 U7T0 U7S 0 0 trim
-XT8_3 U8T3 U8S VDD 0 trim
-XT8_2 U8T2 U8S 0 0 trim
-XT8_1 U8T1 U8S 0 0 trim
-XT8_0 U8T0 U8S 0 0 trim
-XT9_3 U9T3 U9S VDD 0 trim
-XT9_2 U9T2 U9S 0 0 trim
-XT9_1 U9T1 U9S 0 0 trim
-XT9_0 U9T0 U9S 0 0 trim
-XT10_3 U10T3 U10S VDD 0 trim
-XT10_2 U10T2 U10S 0 0 trim
-XT10_1 U10T1 U10S 0 0 trim
-XT10_0 U10T0 U10S 0 0 trim
-XT11_3 U11T3 U11S VDD 0 trim
-XT11_2 U11T2 U11S 0 0 trim
-XT11_1 U11T1 U11S 0 0 trim
-XT11_0 U11T0 U11S 0 0 trim
-XT12_3 U12T3 U12S VDD 0 trim
-XT12_2 U12T2 U12S 0 0 trim
-XT12_1 U12T1 U12S 0 0 trim
-XT12_0 U12T0 U12S 0 0 trim
-XT13_3 U13T3 U13S VDD 0 trim
-XT13_2 U13T2 U13S 0 0 trim
-XT13_1 U13T1 U13S 0 0 trim
-XT13_0 U13T0 U13S 0 0 trim
-XT14_3 U14T3 U14S VDD 0 trim
-XT14_2 U14T2 U14S 0 0 trim
-XT14_1 U14T1 U14S 0 0 trim
-XT14_0 U14T0 U14S 0 0 trim
-XT15_3 U15T3 U15S VDD 0 trim
-XT15_2 U15T2 U15S 0 0 trim
-XT15_1 U15T1 U15S 0 0 trim
-XT15_0 U15T0 U15S 0 0 trim
+XT1_3 U1T3 U1S VDD VBC VDDA VDD 0 trim weight=1
+XT1_2 U1T2 U1S 0 VBC VDDA VDD 0 trim weight=0.5
+XT1_1 U1T1 U1S 0 VBC VDDA VDD 0 trim weight=0.25
+XT1_0 U1T0 U1S 0 VBC VDDA VDD 0 trim weight=0.125
+XT2_3 U2T3 U2S VDD VBC VDDA VDD 0 trim weight=1
+XT2_2 U2T2 U2S 0 VBC VDDA VDD 0 trim weight=0.5
+XT2_1 U2T1 U2S 0 VBC VDDA VDD 0 trim weight=0.25
+XT2_0 U2T0 U2S 0 VBC VDDA VDD 0 trim weight=0.125
+XT3_3 U3T3 U3S VDD VBC VDDA VDD 0 trim weight=1
+XT3_2 U3T2 U3S 0 VBC VDDA VDD 0 trim weight=0.5
+XT3_1 U3T1 U3S 0 VBC VDDA VDD 0 trim weight=0.25
+XT3_0 U3T0 U3S 0 VBC VDDA VDD 0 trim weight=0.125
+XT4_3 U4T3 U4S VDD VBC VDDA VDD 0 trim weight=1
+XT4_2 U4T2 U4S 0 VBC VDDA VDD 0 trim weight=0.5
+XT4_1 U4T1 U4S 0 VBC VDDA VDD 0 trim weight=0.25
+XT4_0 U4T0 U4S 0 VBC VDDA VDD 0 trim weight=0.125
+XT5_3 U5T3 U5S VDD VBC VDDA VDD 0 trim weight=1
+XT5_2 U5T2 U5S 0 VBC VDDA VDD 0 trim weight=0.5
+XT5_1 U5T1 U5S 0 VBC VDDA VDD 0 trim weight=0.25
+XT5_0 U5T0 U5S 0 VBC VDDA VDD 0 trim weight=0.125
+XT6_3 U6T3 U6S VDD VBC VDDA VDD 0 trim weight=1
+XT6_2 U6T2 U6S 0 VBC VDDA VDD 0 trim weight=0.5
+XT6_1 U6T1 U6S 0 VBC VDDA VDD 0 trim weight=0.25
+XT6_0 U6T0 U6S 0 VBC VDDA VDD 0 trim weight=0.125
+XT7_3 U7T3 U7S VDD VBC VDDA VDD 0 trim weight=1
+XT7_2 U7T2 U7S 0 VBC VDDA VDD 0 trim weight=0.5
+XT7_1 U7T1 U7S 0 VBC VDDA VDD 0 trim weight=0.25
+XT7_0 U7T0 U7S 0 VBC VDDA VDD 0 trim weight=0.125
+XT8_3 U8T3 U8S VDD VBC VDDA VDD 0 trim weight=1
+XT8_2 U8T2 U8S 0 VBC VDDA VDD 0 trim weight=0.5
+XT8_1 U8T1 U8S 0 VBC VDDA VDD 0 trim weight=0.25
+XT8_0 U8T0 U8S 0 VBC VDDA VDD 0 trim weight=0.125
+XT9_3 U9T3 U9S VDD VBC VDDA VDD 0 trim weight=1
+XT9_2 U9T2 U9S 0 VBC VDDA VDD 0 trim weight=0.5
+XT9_1 U9T1 U9S 0 VBC VDDA VDD 0 trim weight=0.25
+XT9_0 U9T0 U9S 0 VBC VDDA VDD 0 trim weight=0.125
+XT10_3 U10T3 U10S VDD VBC VDDA VDD 0 trim weight=1
+XT10_2 U10T2 U10S 0 VBC VDDA VDD 0 trim weight=0.5
+XT10_1 U10T1 U10S 0 VBC VDDA VDD 0 trim weight=0.25
+XT10_0 U10T0 U10S 0 VBC VDDA VDD 0 trim weight=0.125
+XT11_3 U11T3 U11S VDD VBC VDDA VDD 0 trim weight=1
+XT11_2 U11T2 U11S 0 VBC VDDA VDD 0 trim weight=0.5
+XT11_1 U11T1 U11S 0 VBC VDDA VDD 0 trim weight=0.25
+XT11_0 U11T0 U11S 0 VBC VDDA VDD 0 trim weight=0.125
+XT12_3 U12T3 U12S VDD VBC VDDA VDD 0 trim weight=1
+XT12_2 U12T2 U12S 0 VBC VDDA VDD 0 trim weight=0.5
+XT12_1 U12T1 U12S 0 VBC VDDA VDD 0 trim weight=0.25
+XT12_0 U12T0 U12S 0 VBC VDDA VDD 0 trim weight=0.125
+XT13_3 U13T3 U13S VDD VBC VDDA VDD 0 trim weight=1
+XT13_2 U13T2 U13S 0 VBC VDDA VDD 0 trim weight=0.5
+XT13_1 U13T1 U13S 0 VBC VDDA VDD 0 trim weight=0.25
+XT13_0 U13T0 U13S 0 VBC VDDA VDD 0 trim weight=0.125
+XT14_3 U14T3 U14S VDD VBC VDDA VDD 0 trim weight=1
+XT14_2 U14T2 U14S 0 VBC VDDA VDD 0 trim weight=0.5
+XT14_1 U14T1 U14S 0 VBC VDDA VDD 0 trim weight=0.25
+XT14_0 U14T0 U14S 0 VBC VDDA VDD 0 trim weight=0.125
+XT15_3 U15T3 U15S VDD VBC VDDA VDD 0 trim weight=1
+XT15_2 U15T2 U15S 0 VBC VDDA VDD 0 trim weight=0.5
+XT15_1 U15T1 U15S 0 VBC VDDA VDD 0 trim weight=0.25
+XT15_0 U15T0 U15S 0 VBC VDDA VDD 0 trim weight=0.125
 
 * bench drivers
 BPU1 PU1X 0 V = v(VL) + (v(VDD) - v(VL)) * pwl(time, 0, 0, 5n, 0, 5.05n, 1, 25.02n, 1, 25.07n, 0, 1u, 0)

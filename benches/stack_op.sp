@@ -27,10 +27,10 @@ XARRAY
 + SPARE SPARE SPARE SPARE SPARE SPARE
 + VBN 0 csarray
 VSPARE SPARE 0 0.3
-XT3   U1T3 U1S VDD 0 trim
-XT2   U1T2 U1S 0   0 trim
-XT1   U1T1 U1S 0   0 trim
-XT0   U1T0 U1S 0   0 trim
+XT3   U1T3 U1S VDD VBC VDDA VDD 0 trim weight=1
+XT2   U1T2 U1S 0   VBC VDDA VDD 0 trim weight=0.5
+XT1   U1T1 U1S 0   VBC VDDA VDD 0 trim weight=0.25
+XT0   U1T0 U1S 0   VBC VDDA VDD 0 trim weight=0.125
 
 * cell, switched to OUTP
 RGP   GPIN GP 100

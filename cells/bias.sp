@@ -23,52 +23,64 @@ XRN   IREF VBN  VSS       rppd w=2u l=0.5u
 * Start-up
 * IREF alone takes 0.5 us to charge the 12 pF of array gates. While VBN is
 * below the detector's threshold, the weak pull-up holds SU high and the
-* booster charges VBN from VDDA; the detector, one array unit, pulls SU to
-* ground near 0.6 V and shuts the booster off with VGS near -0.8 V.
-* pull-up of a few uA at full VSG (hand estimate), below the 10 uA of the unit
+* boosters charge VBN and VBC from VDDA. VBC comes up with VBN, so the
+* reference diode conducts before VBN passes its final level.
+* pull-up of 2.1 to 4.3 uA at full VSG (op, every corner and VDDA)
 XUP   SU   VSS  VDDA VDDA sg13_hv_pmos w=0.3u l=10u
-XUD   SU   VBN  VSS  VSS  sg13_hv_nmos w=6u  l=1.35u
-* long L keeps its current near 0.1 mA (hand estimate; VBN gains 0.46 V in the
-* first 100 ns in bias_start), so SU turns it off before VBN overshoots
+* L 2.2u gives about 6 uA at the final VBN, so SU falls closer to it than with
+* a 10 uA unit and the slow diode-limited tail is shorter; the pull-up stays
+* below 0.75 of it at every corner, so the boosters always turn off
+XUD   SU   VBN  VSS  VSS  sg13_hv_nmos w=6u  l=2.2u
+* long L keeps their currents near 0.1 mA (hand estimate; VBN gains 0.46 V in
+* the first 100 ns in bias_start), so SU turns them off before VBN overshoots
 XUB   VDDA SU   VBN  VSS  sg13_hv_nmos w=1u  l=2u
+XUC   VDDA SU   VBC  VSS  sg13_hv_nmos w=1u  l=2u
 
 * PMOS mirror
-XM1   PB   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
-XM2   PB   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
-* gm/ID 4.6 at L 1u, 2.7 uA/um (op hv_pmos tt)
-XP0   PB   PB   VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2
-XP1   VBC  PB   VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4
-XP2   VBK  PB   VDDA VDDA sg13_hv_pmos w=4u l=1u
-XP3   VBOC PB   VDDA VDDA sg13_hv_pmos w=4u l=1u
+* Its currents must not follow VDDA. The sink is one long device, since a VBC
+* cascode on it would need a start-up path of its own, and the PMOS run at
+* L 2u; VBC then moves 4 mV over the VDDA range, 17 mV with the first cut's
+* short mirror (stack_op, ss_cold).
+* L 5.4u cuts the output conductance to 0.3 of the unit's (gds/ID 0.017 at
+* L 4u against 0.06 at L 1.35u, gmid hv_nmos tt); about 21 uA at tt.
+XM    PB   VBN  VSS  VSS  sg13_hv_nmos w=40u l=5.4u ng=4
+* gm/ID 3.3 at L 2u, 1.3 uA/um, gds/ID 0.007 (gmid hv_pmos tt)
+XP0   PB   PB   VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2
+XP1   VBC  PB   VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4
+XP2   VBK  PB   VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4
+XP3   VBOC PB   VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4
 
 * VBC
-* Four source-cascode fingers on about 6.8 kohm: the unit drains sit at I x R
-* (0.29 to 0.31 V) because the replica has the cell's density and body bias.
-* The 40 uA branch charges the cascode gates of the 21 cells at start-up four
-* times faster than the first cut's single finger at 10 uA.
+* Four source-cascode fingers at the cell's density and body bias, so the unit
+* drains sit at the level of YC. YC is six array units in triode, 0.45 of
+* their VDsat at 70 % of their saturated current, plus about 5 kohm: the
+* source node follows the units' VDsat across corners, where a resistor alone
+* left it 44 mV lower at ff_hot than at ss_cold. The 40 uA branch charges the
+* cascode gates of the 21 cells at start-up.
 XBC   VBC  VBC  YC   VSS  sg13_hv_nmos w=24u l=0.5u ng=4
-XRC   YC   VSS  VSS       rppd w=2u l=54u
+XRC   YC   YT   VSS       rppd w=2u l=42u
+XRT   YT   VBN  VSS  VSS  sg13_hv_nmos w=36u l=1.35u ng=6
 XCC   VBC  VSS            cap_cmim w=20u l=20u
 
 * VBK
-* gm/ID 10.2 at L 2u, 0.68 uA/um (op hv_nmos tt). The cell sinks use 1.5u
-* fingers on the same density, so they draw 1/10 of the cell current.
-XBK   VBK  VBK  VSS  VSS  sg13_hv_nmos w=16u l=2u ng=16
+* gm/ID 10.2 at L 2u, 0.68 uA/um (op hv_nmos tt). The cell sinks use 4.5u
+* fingers on the same density, so each draws 3/10 of the cell current. The
+* 40 uA branch charges their 42 gates at start-up; 10 uA took 1.3 us.
+XBK   VBK  VBK  VSS  VSS  sg13_hv_nmos w=64u l=2u ng=64
 XCK   VBK  VSS            cap_cmim w=20u l=20u
 
 * VBOC replica stack
-* Three units through a 3-finger source cascode set the replica VCS with a
-* 2-finger switch (gate and drain at VDD) at 10 uA a finger. The output cascode
-* finger is fed 10 uA from above and returns it to VCSR through about 26 kohm.
-* The on-switch VDS is then VDsat + 0.10 V at ff_hot, + 0.15 V at tt and
-* + 0.19 V at ss_cold (stack_op).
-XO1   YS   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
-XO2   YS   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
-XO3   YS   VBN  VSS  VSS  sg13_hv_nmos w=6u l=1.35u
-XOC   VCSR VBC  YS   VSS  sg13_hv_nmos w=18u l=0.5u ng=3
-XOS   VDD  VDD  VCSR VSS  sg13_lv_nmos w=4u  l=0.3u ng=2
-XOO   VBOC VBOC DPR  VSS  sg13_hv_nmos w=6u  l=0.5u
-XRS   DPR  VCSR VSS       rppd w=0.5u l=51u
+* Twelve units through a 12-finger source cascode set the replica VCS with an
+* 8-finger switch (gate and drain at VDD) at 10 uA a finger. Four output
+* cascode fingers, as wide as the cell's, are fed 40 uA from above and return
+* it to VCSR through about 7 kohm, which sets the on-switch VDS at VDsat +
+* 0.10 V at ff_hot (stack_op, VDD 1.32 V, VDDA 2.97 V). The 40 uA charges the
+* output cascode gates of 21 cells at start-up.
+XO    YS   VBN  VSS  VSS  sg13_hv_nmos w=72u l=1.35u ng=12
+XOC   VCSR VBC  YS   VSS  sg13_hv_nmos w=72u l=0.5u ng=12
+XOS   VDD  VDD  VCSR VSS  sg13_lv_nmos w=16u l=0.3u ng=8
+XOO   VBOC VBOC DPR  VSS  sg13_hv_nmos w=72u l=0.5u ng=4
+XRS   DPR  VCSR VSS       rppd w=2u l=55u
 XCO   VBOC VSS            cap_cmim w=20u l=20u
 
 * VL follower

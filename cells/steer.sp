@@ -28,14 +28,24 @@ XDN   DN   GP   DN   VSS sg13_lv_nmos w={n*1u} l=0.3u ng={n}
 XCAL  CAL  SEL  VCS  VSS sg13_lv_nmos w={n*2u} l=0.3u ng={n}
 
 * output cascodes
-* gm/ID 13.9 at L 0.5u, 1.74 uA/um (op hv_nmos tt). The wide device keeps the
-* idle drain within 0.16 V of the conducting one, under 1.32 V at ff_hot.
-XOP   OUTP VBOC DP   VSS sg13_hv_nmos w={n*6u} l=0.5u ng={n}
-XON   OUTN VBOC DN   VSS sg13_hv_nmos w={n*6u} l=0.5u ng={n}
+* gm/ID 17 at L 0.5u, 0.6 uA/um on the conducting side (op hv_nmos tt). Three
+* times the first cut's width puts both sides near weak inversion, so the
+* idle drain sits less above the conducting one.
+XOP   OUTP VBOC DP   VSS sg13_hv_nmos w={n*18u} l=0.5u ng={n}
+XON   OUTN VBOC DN   VSS sg13_hv_nmos w={n*18u} l=0.5u ng={n}
 
 * keep-alive sinks
-* gm/ID 10.2 at L 2u, 0.65 uA/um (op hv_nmos tt), about 1/10 of the cell current.
-XKP   DP   VBK  VSS  VSS sg13_hv_nmos w={n*1.5u} l=2u ng={n}
-XKN   DN   VBK  VSS  VSS sg13_hv_nmos w={n*1.5u} l=2u ng={n}
+* gm/ID 10.2 at L 2u, 0.65 uA/um (op hv_nmos tt), about 3/10 of the cell
+* current. A third of that left the idle drain at 1.40 V at ff_hot, because
+* the idle cascode sat far below the conducting one's VGS.
+XKP   DP   VBK  VSS  VSS sg13_hv_nmos w={n*4.5u} l=2u ng={n}
+XKN   DN   VBK  VSS  VSS sg13_hv_nmos w={n*4.5u} l=2u ng={n}
+
+* drain reservoirs
+* The rising gate leads the falling one, so it couples into the idle drain
+* through the switch overlap before the pair turns over. About 5 fF a LSB
+* divides that kick down.
+XCDP  DP   VSS  cap_cmim w={sqrt(n)*1.75u} l={sqrt(n)*1.75u}
+XCDN  DN   VSS  cap_cmim w={sqrt(n)*1.75u} l={sqrt(n)*1.75u}
 
 .ends steer

@@ -11,6 +11,9 @@ from netlist import wrap, write
 UNARY = 15
 BINARY = [8, 4, 2, 1]
 
+# Trim weights in LSB by bit: unary bits 3..0, reference bits 4..0
+TRIM_WEIGHT = {4: "2", 3: "1", 2: "0.5", 1: "0.25", 0: "0.125"}
+
 # Wire loads, fF, from route lengths across a 110 um x 120 um array at about
 # 0.2 fF/um on Metal2 and Metal3
 WIRE_FF = {
@@ -77,14 +80,15 @@ def netlist():
     for k in range(1, UNARY + 1):
         out.append(f"xcell{k} U{k}S GPU{k} GNU{k} SEL{k} CALA OUTP OUTN VBC VBOC VBK VSS steer n=16")
         for bit in range(3, -1, -1):
-            out.append(f"xtrim{k}_{bit} U{k}T{bit} U{k}S T{k}_{bit} VSS trim")
+            out.append(f"xtrim{k}_{bit} U{k}T{bit} U{k}S T{k}_{bit} VBC VDDA VDD VSS trim"
+                       f" weight={TRIM_WEIGHT[bit]}")
 
     out += ruled("Reference cell")
     out.append("* Both switches stay at VL and the reference always feeds CALB; its")
     out.append("* keep-alive sinks draw from VDDA.")
     out.append("xcellref RS VL VL VDD CALB VDDA VDDA VBC VBOC VBK VSS steer n=16")
     for bit in range(4, -1, -1):
-        out.append(f"xtrimref_{bit} RT{bit} RS TR{bit} VSS trim")
+        out.append(f"xtrimref_{bit} RT{bit} RS TR{bit} VBC VDDA VDD VSS trim weight={TRIM_WEIGHT[bit]}")
 
     out += ruled("Binary cells")
     for bit, weight in zip(range(3, -1, -1), BINARY):
