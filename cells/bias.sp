@@ -1,8 +1,8 @@
 * ==============================================================================
 * bias.sp  cascode, keep-alive and low-rail bias from IREF
 * ==============================================================================
-* Every branch is a mirror of IREF or a replica fed by one. A booster charges
-* VBN at start-up. Operating points are at tt (op, stack_op).
+* Every branch is a mirror of IREF or a replica fed by one. Two boosters
+* charge VBN and VBC at start-up. Operating points are at tt (op, stack_op).
 * The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when left at 0.
 
 .subckt bias IREF VBN VBC VBOC VBK VL VDDA VDD VSS
@@ -27,9 +27,9 @@ XRN   IREF VBN  VSS       rppd w=2u l=0.5u
 * reference diode conducts before VBN passes its final level.
 * pull-up of 2.1 to 4.3 uA at full VSG (op, every corner and VDDA)
 XUP   SU   VSS  VDDA VDDA sg13_hv_pmos w=0.3u l=10u
-* L 2.2u gives about 6 uA at the final VBN, so SU falls closer to it than with
-* a 10 uA unit and the slow diode-limited tail is shorter; the pull-up stays
-* below 0.75 of it at every corner, so the boosters always turn off
+* L 2.2u gives about 7 uA at the final VBN, so SU falls closer to it than with
+* a unit and the slow diode-limited tail is shorter. The pull-up stays below
+* 0.65 of it at every corner and VDDA, so the boosters always turn off.
 XUD   SU   VBN  VSS  VSS  sg13_hv_nmos w=6u  l=2.2u
 * long L keeps their currents near 0.1 mA (hand estimate; VBN gains 0.46 V in
 * the first 100 ns in bias_start), so SU turns them off before VBN overshoots
@@ -41,10 +41,10 @@ XUC   VDDA SU   VBC  VSS  sg13_hv_nmos w=1u  l=2u
 * cascode on it would need a start-up path of its own, and the PMOS run at
 * L 2u; VBC then moves 4 mV over the VDDA range, 17 mV with the first cut's
 * short mirror (stack_op, ss_cold).
-* L 5.4u cuts the output conductance to 0.3 of the unit's (gds/ID 0.017 at
-* L 4u against 0.06 at L 1.35u, gmid hv_nmos tt); about 21 uA at tt.
+* L 5.4u cuts the output conductance (gds/ID 0.017 at L 4u against 0.088 at
+* L 1u, gmid hv_nmos tt); 20.1 to 21.8 uA over the corners.
 XM    PB   VBN  VSS  VSS  sg13_hv_nmos w=40u l=5.4u ng=4
-* gm/ID 3.3 at L 2u, 1.3 uA/um, gds/ID 0.007 (gmid hv_pmos tt)
+* gm/ID 4.5 at L 2u, 1.3 uA/um, gds/ID 0.006 (gmid hv_pmos tt)
 XP0   PB   PB   VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2
 XP1   VBC  PB   VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4
 XP2   VBK  PB   VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4

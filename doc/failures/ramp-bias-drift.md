@@ -35,4 +35,12 @@ differential output) bows the ramp although the cells are matched, and the
 ramp started 42 ns after CAL_DONE. The sequencer now waits 40 steps (480 ns)
 after the last trim, with the comparator off, before it raises CAL_DONE. The
 calibrate bench at tt then read 0.21 and 0.19 LSB, equal to its per-cell
-figures (run F). The cause of the lift during calibration is not yet found.
+figures (run F). The cause of the lift during calibration was not found then.
+
+**Cause of the lift.** The lift came from the trim switches: a trim source
+switched off at its drain left saturation, and its gate charge moved VBN
+(the note on trim switching). With the trims steered, toggling all four bits
+of one cell moves VBN by at most 0.064 mV, another cell settles within
+0.01 LSB 1.06 ns after the toggle and the toggled cell within 0.01 LSB of its
+new value after 2.33 ns, at the worst of tt, ss_cold and ff_hot (trim_step).
+The 480 ns wait before CAL_DONE is no longer needed for this lift.
