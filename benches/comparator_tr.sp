@@ -1,165 +1,299 @@
-comparator_tr: calibration comparator offset, decision time and idle current
+comparator_tr: calibration comparator on the calibration bus at the sequencer's step timing
 * ==============================================================================
-* comparator_tr.sp  comparator offset search and decision time
+* comparator_tr.sp  comparator threshold, hysteresis and decision time
 * ==============================================================================
 
-.param lsb   = 10u
-.param icell = 160u
-.param pre   = 60u
-.param tper  = 32n
+.param lsb     = 10u
+.param treset  = 8n
+.param tdecide = 4n
+.param tedge   = 60p
+.param rdrive  = 200
+.param xforce  = 0
+.param xtrial  = 0
+.param ncycle  = 2
+.param tforce  = {tdecide}
+.param tlead   = 0
 
-* supply and controls
-vvdd   vdd  0    {vdd}
-ven    ens  0    pwl(0 0  2n 0  2.1n {vdd}  130n {vdd}  130.1n 0)
-ren    ens  en   100
-vclk   cks  0    pulse(0 {vdd} 7.95n 100p 100p {tper/2-100p} {tper})
-rclk   cks  clkc 100
+* ------------------------------------------------------------------------------
+* Step timing
+* ------------------------------------------------------------------------------
+* The comparator clock falls and the trial current steps at the same sequencer
+* edge, so each trial gets treset to settle on the sense resistors and tdecide
+* to decide. Cycle 1 holds the forced trial, 4 ns after the enable, cycle 2 the
+* trial under test and cycle 3, when run, repeats it for the supply current.
+* tforce and tlead only serve to tell the comparator's own memory from the
+* settling of the sense nodes: a long forced cycle and an early step.
+.param ten     = 1n
+.param tfirst  = {ten + 4n}
+.param tstep   = {tforce + tfirst}
+.param tsecond = {treset + tstep}
+.param tthird  = {treset + tdecide + tsecond}
+.param tend    = {tstep + (ncycle - 1)*(treset + tdecide) + 0.5n}
 
-* calibration bus, one cell current on each side
-* The search alters idelta alone; ipreset forces OUT high in the first period
-* and low in the third, so that each trial decision must move OUT.
-rsera  cala sa   100
-rserb  calb sb   100
-ccala  cala 0    150f
-ccalb  calb 0    150f
-ia     sa   0    pwl(0 {icell}  130n {icell}  130.1n 0)
-ib     sb   0    pwl(0 {icell}  130n {icell}  130.1n 0)
-idelta sa   0    dc 0
-ipreset sa  0    pwl(0 {pre}  24n {pre}  24.1n 0  56n 0  56.1n {-pre}  88n {-pre}  88.1n 0)
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vvdd   vdd   0     {vdd}
+vvddc  vddc  0     {vdd}
+vvdda  vdda  0     {vdda}
+iref   vdda  iref  20u
+xbias  iref vbn vbc vboc vbk vl vdda vdd 0 bias
 
-* device and its load
-xdut   cala calb clkc en out vdd 0 comparator
+* ------------------------------------------------------------------------------
+* Sequencer lines
+* ------------------------------------------------------------------------------
+* Flip-flop outputs: 60 ps edges behind 200 ohm.
+vclk   clks  0     pwl(0 0 {tfirst} 0 {tfirst + tedge} {vdd} {tstep} {vdd} {tstep + tedge} 0
++                        {tsecond} 0 {tsecond + tedge} {vdd} {tsecond + tdecide} {vdd} {tsecond + tdecide + tedge} 0
++                        {tthird} 0 {tthird + tedge} {vdd} {tthird + tdecide} {vdd} {tthird + tdecide + tedge} 0)
+rclk   clks  clkc  {rdrive}
+ven    ens   0     pwl(0 0 {ten} 0 {ten + tedge} {vdd})
+ren    ens   en    {rdrive}
+vsel   sels  0     {vdd}
+rsel   sels  sel   {rdrive}
+vseloff selz 0     0
+rseloff selz seloff {rdrive}
+
+* ------------------------------------------------------------------------------
+* Cell under calibration on CALA, parked
+* ------------------------------------------------------------------------------
+* Source as in the array: 15 grouped units and the 1 LSB trim source that
+* code 8 turns on, here wired on. The trial current is a bench sink on the
+* same source node, where a trim source arrives.
+xua    sa  vbn sma 0 sg13_hv_nmos w=90u l=1.35u ng=15
+xuat   sa  vbn sma 0 sg13_hv_nmos w=6u  l=1.35u ng=1
+vma    sma 0   0
+itrial sa  0   pwl(0 {xforce*lsb} {tstep - tlead} {xforce*lsb} {tstep - tlead + tedge} {xtrial*lsb})
+xcella sa vl vl sel cala outp outn vbc vboc vbk 0 steer n=16
+
+* ------------------------------------------------------------------------------
+* Reference cell on CALB
+* ------------------------------------------------------------------------------
+* 14 grouped units and the 2 LSB trim source of code 16, wired on.
+xur    sr  vbn smr 0 sg13_hv_nmos w=84u l=1.35u ng=14
+xurt   sr  vbn smr 0 sg13_hv_nmos w=12u l=1.35u ng=2
+vmr    smr 0   0
+xcellr sr vl vl vdd calb vdda vdda vbc vboc vbk 0 steer n=16
+
+* ------------------------------------------------------------------------------
+* Calibration switches of the idle cells on CALA
+* ------------------------------------------------------------------------------
+* Sized as in steer for n = 16 (14 unary cells), 8, 4, 2 and 1 (binary) and
+* 1 (BX). Only their drains load CALA, so their sources sit on VL, a little
+* below the idle cells' own VCS.
+xoff2  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff3  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff4  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff5  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff6  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff7  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff8  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff9  cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff10 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff11 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff12 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff13 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff14 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoff15 cala seloff vl 0 sg13_lv_nmos w=32u l=0.3u ng=16
+xoffb3 cala seloff vl 0 sg13_lv_nmos w=16u l=0.3u ng=8
+xoffb2 cala seloff vl 0 sg13_lv_nmos w=8u  l=0.3u ng=4
+xoffb1 cala seloff vl 0 sg13_lv_nmos w=4u  l=0.3u ng=2
+xoffb0 cala seloff vl 0 sg13_lv_nmos w=2u  l=0.3u ng=1
+xoffx  cala seloff vl 0 sg13_lv_nmos w=2u  l=0.3u ng=1
+
+* ------------------------------------------------------------------------------
+* Wires, output loads and the comparator
+* ------------------------------------------------------------------------------
+xwire_cala cala 0 cparasitic c=60f
+xwire_calb calb 0 cparasitic c=20f
+routp  vdda outp 25
+routn  vdda outn 25
+
+xdut   cala calb clkc en out vddc 0 comparator
 xload  q qn 0 out vdd vdd 0 sg13g2_dfrbp_1
 xwire  out 0 cparasitic c=10f
 
+* A trial ends within a fraction of a millivolt of the threshold on nodes near
+* 1 V, below the default reltol, so reltol is 1e-4. With it, steps of 100 ps
+* stopped a 4 ns reset run with a time step too small; 50 ps did not.
+.options reltol=1e-4
+.tran 50p {tend}
+
 .control
 set num_threads=1
-let range  = 3
-let lo     = -range
-let hi     = range
-let fail   = 0
-let k      = 0
+save vddc clkc out cala calb i(vvddc) i(vma) i(vmr)
+
+* The forcing trial lies 1 LSB past the trial under test, the largest change
+* between two trials of a search (the reference cell's second trial). Ten
+* halvings of +/-1.5 LSB leave a bracket of 0.003 LSB.
+let lsb     = 10u
+let force   = 1
+let range   = 1.5
+let nsearch = 10
+let fail    = 0
 
 * ------------------------------------------------------------------------------
-* Bisection on the CALA current
+* Threshold after a forced 1, then after a forced 0
 * ------------------------------------------------------------------------------
-while k < 12
-  if k = 0
-    let x = lo
-  else
-    if k = 1
-      let x = hi
-    else
-      let x = (lo + hi) / 2
+let side = 1
+while side > -1
+  let lo = -range
+  let hi = range
+  let k = 0
+  while k < nsearch
+    let x = (lo + hi)/2
+    let xf = x - force
+    if side = 1
+      let xf = x + force
     end
-  end
-  let xa = x * 10u
-  alter idelta dc = $&xa
-  tran 50p 121n
-  meas tran vh  find v(vdd)  at=1n > /dev/null
-  let vh = vh / 2
-  meas tran o2  find v(out)  at=55.9n > /dev/null
-  meas tran o4  find v(out)  at=119.9n > /dev/null
-  let votes = (o2 gt vh) + (o4 gt vh)
-  set votes_s = "$&votes"
-  destroy all
-  if k = 0
-    if $votes_s gt 0
+    alterparam xforce = $&xf
+    alterparam xtrial = $&x
+    reset
+    run
+
+    let vh = v(vddc)[0]/2
+    let tf1 = -1
+    let tf2 = -1
+    meas tran tf1 when v(clkc)=$&vh fall=1
+    meas tran tf2 when v(clkc)=$&vh fall=2
+    let t1 = tf1 - 100p
+    let t2 = tf2 - 100p
+    meas tran o1 find v(out) at=$&t1
+    meas tran o2 find v(out) at=$&t2
+    let forced = (o1 gt vh)
+    let ran = (tf1 gt 0) and (tf2 gt tf1)
+    let decision = (o2 gt vh)
+    set ran_s = "$&ran"
+    set forced_s = "$&forced"
+    set decision_s = "$&decision"
+    destroy all
+
+    if $ran_s = 0
       let fail = 1
     end
-  else
-    if k = 1
-      if $votes_s lt 2
-        let fail = 1
-      end
-    else
-      if $votes_s gt 0
-        let hi = x
-      else
-        let lo = x
-      end
+    if $forced_s ne side
+      let fail = 1
     end
+    if $decision_s = 1
+      let hi = x
+    else
+      let lo = x
+    end
+    let k = k + 1
   end
-  let k = k + 1
+
+  * a threshold outside the range leaves one end of the bracket unmoved
+  if lo = -range
+    let fail = 1
+  end
+  if hi = range
+    let fail = 1
+  end
+  let thr = (lo + hi)/2
+  if side = 1
+    let thr1 = thr
+  else
+    let thr0 = thr
+  end
+  let side = side - 1
 end
-let offset = (lo + hi) / 2
+
+let threshold = (thr1 + thr0)/2
+let hysteresis = thr1 - thr0
 
 * ------------------------------------------------------------------------------
-* Decisions at 1/16 LSB either side of the offset
+* Decision times at 1/16 LSB past each threshold
 * ------------------------------------------------------------------------------
-let xa = (offset + 1/16) * 10u
-alter idelta dc = $&xa
-tran 50p 200n
-meas tran vh  find v(vdd)  at=1n > /dev/null
-let vh = vh / 2
-meas tran o2  find v(out)  at=55.9n > /dev/null
-meas tran o4  find v(out)  at=119.9n > /dev/null
-meas tran o6  find v(out)  at=199n > /dev/null
-let tck = -1
+* Rising OUT after a forced 0, with a third cycle at the same input for the
+* cell and supply currents.
+let x = thr0 + 1/16
+let xf = x - force
+alterparam xforce = $&xf
+alterparam xtrial = $&x
+alterparam ncycle = 3
+reset
+run
+let vh = v(vddc)[0]/2
+let tr2 = -1
+let tf2 = -1
+let tf3 = -1
 let tout = -1
-meas tran tck  when v(clkc)=$&vh rise=4 > /dev/null
-meas tran tout when v(out)=$&vh rise=2 > /dev/null
-let up_ok = (o2 gt vh) and (o4 gt vh) and (tck gt 0) and (tout gt tck) and (tout lt tck + 16n)
-let t_up = tout - tck
-
-* EN low and the cell sinks off from 130 ns: OUT must clear
-let isup = -1
-meas tran isup avg i(vvdd) from=136n to=200n > /dev/null
-let idle = -isup - xa
-let off_ok = (isup ne -1) and (o6 lt vh)
-set up_ok_s  = "$&up_ok"
+meas tran tr2 when v(clkc)=$&vh rise=2
+meas tran tf2 when v(clkc)=$&vh fall=2
+meas tran tf3 when v(clkc)=$&vh fall=3
+meas tran tout when v(out)=$&vh rise=1
+let t1 = tr2 - 100p
+let t3 = tf3 - 100p
+meas tran o1 find v(out) at=$&t1
+meas tran o3 find v(out) at=$&t3
+meas tran vsense avg v(cala) from=$&tf2 to=$&tf3
+meas tran isupply avg i(vvddc) from=$&tf2 to=$&tf3
+meas tran icella avg i(vma) from=$&tf2 to=$&tf3
+meas tran icellr avg i(vmr) from=$&tf2 to=$&tf3
+let ok = (tr2 gt 0) and (tf3 gt tf2) and (o1 lt vh) and (o3 gt vh) and (tout gt tr2) and (tout lt tf2)
+let t_up = tout - tr2
+let cells = (icella - icellr)/lsb
+let supply = -isupply - icella - icellr - x*lsb
+set up_ok_s  = "$&ok"
 set t_up_s   = "$&t_up"
-set idle_s   = "$&idle"
-set off_ok_s = "$&off_ok"
+set cells_s  = "$&cells"
+set sense_s  = "$&vsense"
+set supply_s = "$&supply"
 destroy all
 
-let xa = (offset - 1/16) * 10u
-alter idelta dc = $&xa
-tran 50p 121n
-meas tran vh  find v(vdd)  at=1n > /dev/null
-let vh = vh / 2
-meas tran o2  find v(out)  at=55.9n > /dev/null
-meas tran o4  find v(out)  at=119.9n > /dev/null
-let tck = -1
+* falling OUT after a forced 1
+let x = thr1 - 1/16
+let xf = x + force
+alterparam xforce = $&xf
+alterparam xtrial = $&x
+alterparam ncycle = 2
+reset
+run
+let vh = v(vddc)[0]/2
+let tr2 = -1
+let tf2 = -1
 let tout = -1
-meas tran tck  when v(clkc)=$&vh rise=2 > /dev/null
-meas tran tout when v(out)=$&vh fall=1 from=30n > /dev/null
-let dn_ok = (o2 lt vh) and (o4 lt vh) and (tck gt 0) and (tout gt tck) and (tout lt tck + 16n)
-let t_dn = tout - tck
-meas tran vsense avg v(cala) from=28n to=38n > /dev/null
-set dn_ok_s  = "$&dn_ok"
-set t_dn_s   = "$&t_dn"
-set sense_s  = "$&vsense"
+meas tran tr2 when v(clkc)=$&vh rise=2
+meas tran tf2 when v(clkc)=$&vh fall=2
+meas tran tout when v(out)=$&vh fall=1
+let t1 = tr2 - 100p
+let t2 = tf2 - 100p
+meas tran o1 find v(out) at=$&t1
+meas tran o2 find v(out) at=$&t2
+let ok = (tr2 gt 0) and (tf2 gt tr2) and (o1 gt vh) and (o2 lt vh) and (tout gt tr2) and (tout lt tf2)
+let t_dn = tout - tr2
+set dn_ok_s = "$&ok"
+set t_dn_s  = "$&t_dn"
 destroy all
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let tmax = $t_up_s
+* The threshold is in the trial current; the comparator's own offset is that
+* threshold corrected by the difference of the two cell currents.
+let offset = threshold + $cells_s
+let decision = 1e9*$t_up_s
 if $t_dn_s gt $t_up_s
-  let tmax = $t_dn_s
+  let decision = 1e9*$t_dn_s
 end
-let decision = tmax * 1e9
-let idle_ua = $idle_s * 1e6
+let supply_ua = 1e6*$supply_s
 if fail = 0
   if $up_ok_s = 1
     if $dn_ok_s = 1
-      if $off_ok_s = 1
-        echo "offset_lsb = $&offset"
-        echo "decision_ns = $&decision"
-        echo "sense_v = $sense_s"
-        echo "idle_ua = $&idle_ua"
-      else
-        echo "error: OUT not cleared or idle current not measured with EN low"
-      end
+      echo "offset_lsb = $&offset"
+      echo "threshold_lsb = $&threshold"
+      echo "hysteresis_lsb = $&hysteresis"
+      echo "decision_ns = $&decision"
+      echo "sense_v = $sense_s"
+      echo "supply_ua = $&supply_ua"
     else
-      echo "error: wrong or late decision at offset - 1/16 LSB"
+      echo "error: wrong or late decision at 1/16 LSB below the threshold after a forced 1"
     end
   else
-    echo "error: wrong or late decision at offset + 1/16 LSB"
+    echo "error: wrong or late decision at 1/16 LSB above the threshold after a forced 0"
   end
 else
-  echo "error: offset outside +/-3 LSB or no decision"
+  echo "error: a forced decision failed or a threshold lies outside the search range"
 end
 .endc
 

@@ -3,22 +3,13 @@ driver_tr: one switch driver into a 16 LSB steering cell, CLK fall launch
 * driver_tr.sp  switch driver edges into a steering cell
 * ==============================================================================
 
-* VL per corner, set to what the bias generator gives (bias op at each corner).
-.param vl = {vdd < 1.14 ? 0.35 : (vdd > 1.26 ? 0.75 : 0.55)}
-.param lo = {vl + 0.1*(vdd - vl)}
-.param hi = {vl + 0.9*(vdd - vl)}
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
 vdda   vdda  0     {vdda}
-vvl    vlsrc 0     {vl}
-rvl    vlsrc vl    1
-cvl    vl    0     50p
-
 iref   vdda  iref  20u
-xbias  iref vbn vbc vboc vbk vlbias vdda vdd 0 bias
+xbias  iref vbn vbc vboc vbk vl vdda vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -59,44 +50,46 @@ rcal   vdd  cal  1.65k
 routp  vdda outp 25
 routn  vdda outn 25
 
-* reference levels for the edge measures
-vlo    lo    0     {lo}
-vhi    hi    0     {hi}
-vref   vlref 0     {vl}
-
 .control
 set num_threads=1
-save clk gp gn lo hi vlref xcell.vcs src
+save clk gp gn vl vdd xcell.vcs xcell.dp xcell.dn src
 tran 2p 14n
 
-let lo = v(lo)[0]
-let hi = v(hi)[0]
-let vlref = v(vlref)[0]
+* edge thresholds on the swing from VL to VDD
+meas tran vl0    find v(vl)  at=3.9n
+meas tran vdd0   find v(vdd) at=3.9n
+let lo = vl0 + 0.1*(vdd0 - vl0)
+let hi = vl0 + 0.9*(vdd0 - vl0)
+let half = vdd0/2
 
 * launch 1, GP rises
-meas tran tclk1  when v(clk)=0.5*v(hi) fall=1 td=3.5n
+meas tran tclk1  when v(clk)=$&half fall=1 td=3.5n
 meas tran tcr1   when v(gp)=v(gn) td=3.9n
 meas tran vcr1   find v(gp) at=tcr1
 meas tran rise1  trig v(gp) val=$&lo rise=1 td=3.9n targ v(gp) val=$&hi rise=1 td=3.9n
 meas tran fall1  trig v(gn) val=$&hi fall=1 td=3.9n targ v(gn) val=$&lo fall=1 td=3.9n
 
 * launch 2, GP falls
-meas tran tclk2  when v(clk)=0.5*v(hi) fall=1 td=7.5n
+meas tran tclk2  when v(clk)=$&half fall=1 td=7.5n
 meas tran tcr2   when v(gp)=v(gn) td=7.9n
 meas tran vcr2   find v(gp) at=tcr2
 meas tran rise2  trig v(gn) val=$&lo rise=1 td=7.9n targ v(gn) val=$&hi rise=1 td=7.9n
 meas tran fall2  trig v(gp) val=$&hi fall=1 td=7.9n targ v(gp) val=$&lo fall=1 td=7.9n
 
-* common-source node over both launches
+* common-source node, switch drains and VL over both launches
 meas tran vcs0   find v(xcell.vcs) at=3.9n
 meas tran vcsmax max v(xcell.vcs) from=3.9n to=11.9n
 meas tran vcsmin min v(xcell.vcs) from=3.9n to=11.9n
 meas tran srcmax max v(src) from=3.9n to=11.9n
 meas tran srcmin min v(src) from=3.9n to=11.9n
+meas tran dpmax  max v(xcell.dp) from=3.9n to=11.9n
+meas tran dnmax  max v(xcell.dn) from=3.9n to=11.9n
+meas tran vlmax  max v(vl) from=3.9n to=11.9n
 
 * park
 meas tran gppark find v(gp) at=13.9n
 meas tran gnpark find v(gn) at=13.9n
+meas tran vlpark find v(vl) at=13.9n
 
 let cross_v  = min(vcr1, vcr2)
 let fall_ps  = 1e12*max(fall1, fall2)
@@ -105,7 +98,10 @@ let delay_ps = 1e12*max(tcr1 - tclk1, tcr2 - tclk2)
 let vcs_up_mv   = 1e3*(vcsmax - vcs0)
 let vcs_down_mv = 1e3*(vcs0 - vcsmin)
 let src_pp_mv   = 1e3*(srcmax - srcmin)
-let park_mv  = 1e3*max(abs(gppark - vlref), abs(gnpark - vlref))
+let drain_max_v = max(dpmax, dnmax)
+let vl_v     = vl0
+let vl_up_mv = 1e3*(vlmax - vl0)
+let park_mv  = 1e3*max(abs(gppark - vlpark), abs(gnpark - vlpark))
 print cross_v
 print fall_ps
 print rise_ps
@@ -113,6 +109,9 @@ print delay_ps
 print vcs_up_mv
 print vcs_down_mv
 print src_pp_mv
+print drain_max_v
+print vl_v
+print vl_up_mv
 print park_mv
 .endc
 
