@@ -19,12 +19,15 @@ comparator_tr: calibration comparator on the calibration bus at the sequencer's 
 * ------------------------------------------------------------------------------
 * The comparator clock falls and the trial current steps at the same sequencer
 * edge, so each trial gets treset to settle on the sense resistors and tdecide
-* to decide. Cycle 1 holds the forced trial, 4 ns after the enable, cycle 2 the
+* to decide. Cycle 1 holds the forced trial, 20 ns after the enable, cycle 2 the
 * trial under test and cycle 3, when run, repeats it for the supply current.
+* The enable leads the first clock by 20 ns, as the sequencer's does (its
+* handover step and one reset); 4 ns left the preamp bias unsettled at
+* ss_cold, and the forcing decision failed 0.5 LSB past the threshold.
 * tforce and tlead only serve to tell the comparator's own memory from the
 * settling of the sense nodes: a long forced cycle and an early step.
 .param ten     = 1n
-.param tfirst  = {ten + 4n}
+.param tfirst  = {ten + 20n}
 .param tstep   = {tforce + tfirst}
 .param tsecond = {treset + tstep}
 .param tthird  = {treset + tdecide + tsecond}

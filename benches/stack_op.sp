@@ -27,6 +27,11 @@ XARRAY
 + SPARE SPARE SPARE SPARE SPARE SPARE
 + VBN 0 csarray
 VSPARE SPARE 0 0.3
+
+* saturation probe: a unit on VBN with its drain held at the source node by a
+* follower reads the array unit's VDsat on the schematic and the extraction
+EPROBE PROBE 0 U1S 0 1
+XPROBE PROBE VBN 0 0 sg13_hv_nmos w=6u l=1.35u
 XT3   U1T3 U1S VDD VBC VDDA VDD 0 trim weight=1
 XT2   U1T2 U1S 0   VBC VDDA VDD 0 trim weight=0.5
 XT1   U1T1 U1S 0   VBC VDDA VDD 0 trim weight=0.25
@@ -48,12 +53,12 @@ RON   OUTN VDDA 25
 .control
 set num_threads=1
 save v(u1s) v(xcell.vcs) v(xcell.dp) v(xcell.dn) v(outp) v(vl) v(vboc) v(vbc) v(vbn) i(vhold) i(vdd) i(vdda)
-save @n.xarray.xu1s.nsg13_hv_nmos[vdss] @n.xcell.xcs.nsg13_hv_nmos[vdss]
+save @n.xprobe.nsg13_hv_nmos[vdss] @n.xcell.xcs.nsg13_hv_nmos[vdss]
 save @n.xcell.xsp.nsg13_lv_nmos[vdss] @n.xcell.xop.nsg13_hv_nmos[vdss]
 tran 1n 300n
 
 * margins
-let src  = v(u1s) - @n.xarray.xu1s.nsg13_hv_nmos[vdss]
+let src  = v(u1s) - @n.xprobe.nsg13_hv_nmos[vdss]
 let cas  = v(xcell.vcs) - v(u1s) - @n.xcell.xcs.nsg13_hv_nmos[vdss]
 let sw   = v(xcell.dp) - v(xcell.vcs) - @n.xcell.xsp.nsg13_lv_nmos[vdss]
 let oc   = v(outp) - v(xcell.dp) - @n.xcell.xop.nsg13_hv_nmos[vdss]

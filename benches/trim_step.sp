@@ -82,12 +82,27 @@ CP2   OUTP2 VDDA 1p
 RN2   VDDA OUTN2 25
 CN2   OUTN2 VDDA 1p
 
+* ------------------------------------------------------------------------------
+* Saturation probes
+* ------------------------------------------------------------------------------
+* A probe device of each trim source's size sits on VBN with its drain held at
+* that source's drain voltage by a follower, so it reads the same VDsat
+* without loading the node, on the schematic and on the extracted array alike.
+EPR3  PR3  0 U1T3 0 1
+EPR2  PR2  0 U1T2 0 1
+EPR1  PR1  0 U1T1 0 1
+EPR0  PR0  0 U1T0 0 1
+XPR3  PR3  VBN 0 0 sg13_hv_nmos w=6u l=1.35u
+XPR2  PR2  VBN 0 0 sg13_hv_nmos w=6u l=3.1u
+XPR1  PR1  VBN 0 0 sg13_hv_nmos w=6u l=6.6u
+XPR0  PR0  VBN 0 0 sg13_hv_nmos w=6u l=13.6u
+
 .control
 set num_threads=1
 option reltol=1e-4
 save v(vbn) v(vbc) v(u1s) v(u1t3) v(u1t2) v(u1t1) v(u1t0) i(vmp1) i(vmp2)
-save @n.xarray.xu1t3.nsg13_hv_nmos[vdss] @n.xarray.xu1t2.nsg13_hv_nmos[vdss]
-save @n.xarray.xu1t1.nsg13_hv_nmos[vdss] @n.xarray.xu1t0.nsg13_hv_nmos[vdss]
+save @n.xpr3.nsg13_hv_nmos[vdss] @n.xpr2.nsg13_hv_nmos[vdss]
+save @n.xpr1.nsg13_hv_nmos[vdss] @n.xpr0.nsg13_hv_nmos[vdss]
 tran 0.1n 1100n 0 0.5n
 
 let icell1 = i(vmp1)
@@ -95,10 +110,10 @@ let icell2 = i(vmp2)
 let band = 0.01 * 10u
 
 * worst trim source margin over the whole record
-let m3 = v(u1t3) - @n.xarray.xu1t3.nsg13_hv_nmos[vdss]
-let m2 = v(u1t2) - @n.xarray.xu1t2.nsg13_hv_nmos[vdss]
-let m1 = v(u1t1) - @n.xarray.xu1t1.nsg13_hv_nmos[vdss]
-let m0 = v(u1t0) - @n.xarray.xu1t0.nsg13_hv_nmos[vdss]
+let m3 = v(u1t3) - @n.xpr3.nsg13_hv_nmos[vdss]
+let m2 = v(u1t2) - @n.xpr2.nsg13_hv_nmos[vdss]
+let m1 = v(u1t1) - @n.xpr1.nsg13_hv_nmos[vdss]
+let m0 = v(u1t0) - @n.xpr0.nsg13_hv_nmos[vdss]
 let trim_source_margin_v = min(min(vecmin(m3), vecmin(m2)), min(vecmin(m1), vecmin(m0)))
 
 * levels at code 0, before the first toggle

@@ -6,7 +6,7 @@
 module calseq #(
     parameter int UNARY        = 15,
     parameter int WAIT_STEPS   = 54,  // steps of 12 ns for the bias to settle after reset
-    parameter int SETTLE_STEPS = 40   // steps of 12 ns for the cell currents to settle after the last trim
+    parameter int SETTLE_STEPS = 2    // steps of 12 ns for the cell currents to settle after the last trim
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
