@@ -36,5 +36,24 @@ and the power deck at tt during the searches (run D). A larger xtrtol (20 and 50
 the running data path, which costs about 1 s a simulated ns at tt (26 time
 points a ns, 4 iterations each).
 
-The sign-off is still over its CPU budget; the measured times are in the README
-and the miss is listed in signoff/pending.
+**Second round.** The review of the first cut measured 490 CPU-minutes. The
+step, zout and power decks spent 84 to 98 % of their transients on a
+calibration whose trim codes do not bear on their figures, so they now hold
+the sequencer's ports from bench sources in the state that calibration leaves
+and start from the operating point: the step deck simulates 448 ns instead of
+3028 ns, power 220 ns, and zout stops the clock after five periods and reads
+a static circuit. Only the calibrate bench runs the sequencer. It starts from
+the operating point with a start-up wait of four steps compiled for the bench,
+the sequencer hands one cell to the next in a single step (82 steps instead
+of 113), and the wait before CAL_DONE fell from 40 steps to 2 once the trim
+sources were steered. Its clock is a sine through the calibration and a
+square wave from 10 ns before CAL_DONE: in the quiet calibration the sine took
+26 % less CPU time, while through the running data path it cost 32 % more,
+because its slow edges took more Newton iterations. Trapezoidal integration
+and a lower pivot threshold took the rest (the notes on the gear stop and on
+the slow and cold factorisation). Steps of two periods were not taken: at
+4 ns of reset the comparator keeps about 0.18 LSB of its previous decision
+(comparator_tr at tt).
+
+The sign-off's measured times are in the README, and what is still over its
+budget is listed in signoff/pending.

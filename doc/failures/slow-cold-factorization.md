@@ -17,8 +17,8 @@ denormal numbers to zero changed nothing, which ruled out slow floating point.
 took 180 s, with factorisation at 16 s, the same time points and iterations,
 and a record equal to the first one in every printed digit.
 
-KLU, which had failed the operating point at ss_cold in the first cut, now
-passes it in the step deck with trapezoidal integration, and factors in a
-third of Sparse's time. The sign-off uses KLU with the lower pivtol kept for
-Sparse. The first 120 ns of the step deck then took 103 s at tt and 111 s at
-ss_cold, against 119 s with Sparse at tt, with records equal within 0.1 nA.
+KLU factored the same ss_cold run in a third of Sparse's time. With mismatch
+at ss_cold it printed singular-matrix warnings at the internal source node of
+a PSP device in comparator_tr, in a run that failed for another reason (the
+bench's enable timing). The sign-off keeps Sparse rather than rely on results
+reached through such warnings.
