@@ -56,7 +56,6 @@ save v(xdac.vbn) v(xdac.vbc)
 * A maximum step of 0.5 ns: with 2 ns the slow and cold start stops with a
 * time step too small at the IREF node while the supplies ramp.
 tran 100p 1500n 0 0.5n
-rusage totcputime
 
 let icell_ref = @n.xdac.xcellref.xcs.nsg13_hv_nmos[ids]
 let icell_b3 = @n.xdac.xcellb3.xcs.nsg13_hv_nmos[ids]

@@ -180,7 +180,7 @@ def deck(header, netlist, stop_ns, read_ns):
               "option numdgt=7"]
     lines += wrap("save " + " ".join(saves))
     lines.append(f"tran 20p {stop_ns:.1f}n {ramp_start() - 20:.1f}n 500p")
-    lines += ["rusage all", "rusage totcputime"]
+    lines.append("rusage all")
     for net in trim_nets():
         lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
     for name, probe in probes.items():

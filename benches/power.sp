@@ -88,7 +88,6 @@ save v(clk) v(drstn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save i(vip) i(vin) i(vdvdd) i(vavdd) v(dvdd) v(avdd)
 tran 20p 220n 0 500p
 rusage all
-rusage totcputime
 
 let ioutp = i(vip)
 let ioutn = i(vin)

@@ -60,7 +60,6 @@ save v(xdac.xcell1.dp) v(xdac.xcell1.dn) v(xdac.xcell8.dp) v(xdac.xcell8.dn)
 save v(xdac.xcell15.dp) v(xdac.xcell15.dn) v(xdac.xcellb3.dp) v(xdac.xcellb3.dn)
 tran 20p 448n 0 500p
 rusage all
-rusage totcputime
 
 * highest switch drain of four cells that are idle in turn
 let drain_a = (v(xdac.xcell1.dp) gt v(xdac.xcell1.dn)) * v(xdac.xcell1.dp)

@@ -55,7 +55,6 @@ option method=gear
 save v(clk) v(drstn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) i(vip) i(vin)
 tran 20p 1840n 0 2n
 rusage all
-rusage totcputime
 
 let ioutp = i(vip)
 let ioutn = i(vin)

@@ -26,125 +26,155 @@ launching fall.
 ## 2. Results
 
 Each row of the specification is listed below with its limit and its figure
-at each corner, two seeds where the row draws mismatch. The figures are from
-the runs below, all on the schematic netlists with estimated wire loads; the
-drawn array is not built yet. Rows not met stand in signoff/pending.
-- run D: the whole `signoff run signoff/dac.toml` that `.ci/run` made on a
-  clean clone of commit a88fe03 on 2026-12-23;
-- run E: `signoff sim signoff/dac.toml power --corner tt` and
-  `zout --corner ss_cold` on commit a88fe03 with the bench clock turning
-  square before the searches, as it does now;
-- run F: `signoff sim signoff/dac.toml calibrate --corner tt` on commit
-  a88fe03 with the 480 ns wait before CAL_DONE that the sequencer now has;
-- run G: `signoff sim` of calibrate, step, zout and power at tt on the final
-  commit.
-
-The sequencer's wait before CAL_DONE came after run D, so the ss_cold and
-ff_hot figures of the calibrate bench were taken with the ramp starting on
-settling cell currents; the tt figures of run F show what the wait removed.
-Run G, on the final commit, gave at tt a glitch of 3.23 fA*s, a settling time
-of 1.75 ns, 104.0 kohm and 12.00 mW, within 4 % of the table, and from the
-calibrate bench a function error and INL of 0.21 and 0.12 LSB, a DNL of 0.11
-and 0.14 LSB, cal_done 1 and a trim margin of 5 at both seeds.
+at each corner, two seeds where the row draws mismatch. Every figure is from
+run H, the whole `.ci/run` on a clean clone of commit 94c4d77 on 2026-12-23
+(eight cores), which ended SIGNOFF OPEN for dac and SIGNOFF PASS for csarray.
+The commit that follows it changes the documents and removes a `rusage
+totcputime` line, which ngspice does not know and which printed nothing, from
+five benches. Every bench that holds unit sources
+(calibrate, step, zout, power, bias_start, stack_op, cell_switch and
+trim_step) simulates the array extracted from build/gds/csarray.gds with its
+capacitance; every other block is simulated from its schematic with estimated
+wire loads. driver_tr and comparator_tr hold no part of the array. Rows not
+met, and parts not yet built, stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| inl (LSB) | at most 0.5 | 0.21, 0.19 (F) | 0.43, 0.43 | 0.17, 0.18 | met (run D at tt: 1.22, 0.31, before the wait) |
-| dnl (LSB) | at most 0.4 | 0.112, 0.109 (F) | 0.144, 0.153 | 0.098, 0.101 | met |
-| inl_stretch (LSB) | at most 0.3 | 0.21, 0.19 (F) | 0.43, 0.43 | 0.17, 0.18 | stretch, not met at ss_cold |
+| inl (LSB) | at most 0.5 | 0.177, 0.213 | 0.198, 0.186 | 0.159, 0.161 | met |
+| dnl (LSB) | at most 0.4 | 0.163, 0.134 | 0.182, 0.142 | 0.148, 0.120 | met |
+| inl_stretch (LSB) | at most 0.3 | 0.177, 0.213 | 0.198, 0.186 | 0.159, 0.161 | stretch, met |
 | cal_done | 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| trim_margin (codes) | at least 1 | 5, 5 | 5, 5 | 5, 6 | met |
-| function_typical (LSB) | at most 1.0 | 0.21, 0.19 (F) | | | met (run D: 1.22, 0.31, before the wait) |
-| function (LSB) | at most 1.0 | 0.21, 0.19 (F) | 0.43, 0.43 | 0.17, 0.18 | met |
-| glitch (fA*s) | at most 20 | 3.23 | 4.85 | 3.04 | met |
-| settle (ns) | at most 3.0 | 1.75 | 1.94 | 2.03 | met |
-| zout (kohm) | at least 10 | 100.3 | 100.5 (E) | 92.9 | met |
-| power (mW) | at most 20 | 11.99 (run E) | | | met |
+| trim_margin (codes) | at least 1 | 5, 5 | 5, 4 | 6, 5 | met |
+| function_typical (LSB) | at most 1.0 | 0.176, 0.213 | | | met |
+| function (LSB) | at most 1.0 | 0.176, 0.213 | 0.198, 0.183 | 0.159, 0.161 | met |
+| glitch (fA*s) | at most 20 | 3.71 | 5.35 | 3.62 | met |
+| settle (ns) | at most 3.0 | 2.21 | 2.57 | 1.99 | met |
+| zout (kohm) | at least 10 | 1282 | 1179 | 1263 | met |
+| power (mW) | at most 20 | 15.91 | | | met |
 | model_agreement (LSB) | at most 0.1 | | | | pending: the model is not built |
 | model_cal_done, model_trim_margin | 1, at least 1 | | | | pending: the model is not built |
 | sfdr_stretch (dBc) | at least 60 | | | | stretch: the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending: not built |
 | setup_slack, hold_slack (ns), route_violations | at least 0, 0 | | | | pending: the flow is not run |
-| bias_start_settle (ns) | at most 600 | 378 | 511 | 535 | met |
-| stack_source_margin (V) | at least 0.05 | 0.114 | 0.148 | 0.077 | met |
-| stack_cascode_margin (V) | at least 0.05 | 0.237 | 0.059 | 0.417 | met |
-| stack_switch_margin (V) | at least 0.1 | 0.157 | 0.204 | 0.110 | met |
-| stack_output_cascode_margin (V) | at least 0.1 | 0.330 | 0.516 | 0.149 | met |
-| idle_drain (V) | at most 1.32 | 1.149 | 0.966 | 1.329 | pending at ff_hot |
-| driver_fall (ps) | at most 300 | 148 | 135 | 141 | met |
-| driver_vcs_bump (mV) | at most 30 | 43.0 | 2.0 | 55.7 | pending at tt and ff_hot |
-| comparator_decision (ns) | at most 4 | 0.54 | 0.95 | 0.39 | met |
-| comparator_offset (LSB) | -0.6 to 0.6 | 0.056, -0.021 | | | met |
 
-The rows from bias_start_settle down are the project's own, from the design
-review. Run D stopped the power deck at tt and the zout deck at ss_cold with a
-time step too small, while the bench clock was still a sine during the
-searches. The clock now turns square before the searches begin, and run E
-(`signoff sim` of those two decks on the final benches) gave their figures.
+The rows of the design review are given in the following table. stack_op is
+run at the four crossings of VDD (1.08 and 1.32 V) and VDDA (2.97 and 3.63 V)
+at each corner, and the worst crossing is listed.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| bias_start_settle (ns) | at most 600 | 537 | 498 | 558 | met |
+| stack_source_margin (V) | at least 0.05 | 0.103 | 0.114 | 0.085 | met |
+| stack_cascode_margin (V) | at least 0.05 | 0.135 | 0.089 | 0.186 | met |
+| stack_switch_margin (V) | at least 0.1 | 0.146 | 0.183 | 0.104 | met |
+| stack_output_cascode_margin (V) | at least 0.1 | 0.249 | 0.334 | 0.176 | met |
+| idle_drain (V), step transient | at most 1.32 | 1.125 | 0.939 | 1.301 | met |
+| idle_drain_switching (V), one cell | at most 1.32 | 1.119 | 0.933 | 1.295 | met |
+| trim_vbn_step (mV) | at most 0.2 | 0.067 | 0.068 | 0.088 | met |
+| trim_source_saturation (V) | above 0 | 0.064 | 0.061 | 0.051 | met |
+| driver_fall (ps) | at most 300 | 265 | 243 | 246 | met |
+| driver_vcs_bump (mV) | at most 30 | 9.6 | 2.6 | 20.7 | met |
+| driver_vcs_dip (mV) | at most 30 | 21.2 | 27.1 | 19.3 | met |
+| comparator_decision (ns) | at most 4 | 0.55 | 0.95 | 0.40 | met |
+| comparator_offset (LSB) | -0.6 to 0.6 | 0.002, 0.019 | | | met |
+| comparator_hysteresis (LSB) | -1/32 to 1/32 | -0.009 | -0.021 | -0.003 | met |
+
+The drawn array's own row, csarray_unit_match in signoff/csarray.toml, holds
+every group's current to its count of units at tt on the extracted array
+without mismatch; it reads 1.2e-13 % in run H. The array passes DRC with no
+error and LVS with a match, and measures 15,821 um2. Its picture is
+doc/csarray.png.
 
 The calibrate bench also prints, for information, the INL before calibration
-(0.44 and 0.20 LSB at tt, 0.39 and 0.18 LSB at ff_hot, from the per-cell
-currents with every trim at its reset code), the comparator offset referred to
-the cell current (-0.016 and -0.013 LSB at tt, -0.147 and -0.008 LSB at
-ff_hot), every trim code and every cell current. The reference cell took
-codes 17 and 16 at tt and 18 and 16 at ff_hot. The step bench also prints the
-latency from the registering CLK rise (2.70, 2.98 and 2.57 ns at tt, ss_cold
-and ff_hot), the VL bump (30.0, 30.3 and 29.2 mV), the highest idle switch
-drain during the record (1.24, 1.04 and 1.42 V) and the VCS excursion (40.6,
-27.4 and 55.5 mV).
+from the per-cell currents with every trim at its reset code. It is given in
+the following table beside the calibrated INL, for seeds 1 and 2 (LSB).
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL before calibration | 0.140, 0.299 | 0.157, 0.337 | 0.126, 0.259 |
+| INL after calibration | 0.177, 0.213 | 0.198, 0.186 | 0.159, 0.161 |
+
+Seed 1 draws an array that is already within 0.16 LSB, and there the trim
+steps of 1/8 LSB and the comparator's residue leave the INL slightly higher.
+The comparator offset referred to the cell current was -0.094 and 0.104 LSB
+at tt, -0.068 and -0.004 LSB at ss_cold and -0.113 and 0.099 LSB at ff_hot.
+The step bench also prints the latency from the registering CLK rise (2.77,
+3.08 and 2.62 ns at tt, ss_cold and ff_hot), the VL bump (27.8, 30.3 and
+25.9 mV) and the VCS excursion (20.0, 26.5 and 21.4 mV). zout reads megohms
+because two cascodes stand over every unit source at DC.
 
 ## 3. Set-up and commands
 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus Verilog
-13), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest, and
-the sign-off command `signoff`. `signoff` is the project's sign-off tool: it
-runs every bench at the typical, slow-cold and fast-hot corners with fixed
-mismatch seeds and holds each figure to the specification. Only a run whose
-last line is SIGNOFF PASS is signed off.
+13), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, pytest and
+gdstk, a Python with the klayout module named by `PYTHON_EXE` (for the kit's
+PCells that draw the unit sources), and the sign-off command `signoff`.
+`signoff` is the project's sign-off tool: it runs every bench at the typical,
+slow-cold and fast-hot corners with fixed mismatch seeds, checks the drawn
+array's DRC, LVS and extraction, and holds each figure to the specification.
+Only a run whose last line is SIGNOFF PASS is signed off.
 
 Set-up on a fresh machine, then the main job (the whole DAC calibrating and
-converting at the typical corner, printing its figures):
+converting at the typical corner, printing its figures, in about 70 minutes):
 
 ```
-python3 -m pip install numpy pytest && make rtl
+python3 -m pip install numpy pytest gdstk
+make rtl layout
 make tt
 ```
 
-The tests (measurement tests, sequencer bench, then `signoff run` on each
-configuration in signoff/):
+`make layout` draws the current-source array into build/gds/csarray.gds and
+prints each group's centroid offset. The tests (measurement tests, sequencer
+bench, then `signoff run` on each configuration in signoff/):
 
 ```
 make check
 ```
 
-CI runs `.ci/run`, which builds everything from source, runs `make check` and
-prints signoff/pending.
+CI runs `.ci/run`, which installs the Python packages, builds the RTL, the
+generated netlists and the layout from source, runs `make check` and prints
+signoff/pending.
 
 ## 4. Bench CPU time
 
-The single-thread CPU time of one run of each bench in run D is given in the
-following table. The runs shared the eight cores of the machine, eight at a
-time, so each is somewhat longer than on an idle core.
+The CPU time of each run in run H is given in the following table, in
+minutes. For the step, zout and power decks it is the analysis time that
+ngspice's `rusage` prints, for calibrate the CPU time of its ngspice child,
+and for the short benches, which print no usage, the time from deck to log
+(eight runs shared eight cores, so this is close to their CPU time).
 
-| Bench | tt | ss_cold | ff_hot | Runs |
-|---|---|---|---|---|
-| calibrate | 33, 32 min | 66, 74 min | 32, 32 min | 6 |
-| step | 16 min | 56 min | 18 min | 3 |
-| zout | 18 min | 57 min (run E) | 19 min | 3 |
-| power | 21 min (run E) | | | 1 |
-| bias_start | 1.3 min | 2.5 min | 1.4 min | 3 |
-| stack_op, driver_tr, comparator_tr | under 1 min each | | | 3, 3, 5 |
+| Bench | tt | ss_cold | ff_hot | Runs | Sum |
+|---|---|---|---|---|---|
+| calibrate | 68.1, 68.3 | 69.5, 76.6 | 67.5, 67.8 | 6 | 417.7 |
+| step | 13.0 | 12.9 | 14.6 | 3 | 40.5 |
+| zout | 2.1 | 2.1 | 2.3 | 3 | 6.5 |
+| power | 10.9 | | | 1 | 10.9 |
+| bias_start | 3.7 | 3.6 | 3.5 | 3 | 10.7 |
+| comparator_tr | 5.4 (3 runs) | 1.8 | 1.5 | 5 | 8.7 |
+| stack_op | 0.7 (4 runs) | 0.8 (4 runs) | 0.7 (4 runs) | 12 | 2.1 |
+| cell_switch | 0.7 | 0.8 | 0.7 | 3 | 2.2 |
+| trim_step | 0.6 | 0.6 | 0.6 | 3 | 1.8 |
+| driver_tr | 0.2 | 0.2 | 0.3 | 3 | 0.7 |
+| trim_dump_to_vss fault (trim_step) | 0.6 | 0.6 | 0.6 | 3 | 1.8 |
 
-The whole sign-off took 418 CPU-minutes in run D, with the power and zout
-decks that stopped early, more than twice its budget of 200, and 77 minutes
-on eight cores. The wait before CAL_DONE and the whole power and zout runs add
-about 60 CPU-minutes. It fits CI's 120 minutes on eight cores but not on two;
-the miss is listed in signoff/pending. Every
-calibrating run now simulates 2.5 us of wait, searches and settling before
-its own stimulus, and every PSP device (1,592 after the array's units were grouped)
-is evaluated at every time point, 10 to 13 ms an iteration. The slow and cold
-corner costs three times the typical one.
+The whole `.ci/run` took 505.6 CPU-minutes (30,279 s of user and 57 s of
+system time) and 77.9 minutes of wall time on eight cores. That is 2.5 times
+the budget of 200 CPU-minutes, and every calibrate run exceeds 30 minutes;
+both misses are listed in signoff/pending. On a machine of two cores the
+sign-off would take about four hours.
 
+Calibrate dominates. One run simulates about 2.1 us (the bench's start-up
+wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a
+256-code ramp at 250 MS/s and a hold), in 26,279 accepted time points and
+130,350 Newton iterations at tt, about 31 ms an iteration. The circuit holds
+about 2,500 PSP devices: 722 in the 19 switch drivers, 585 in the steered
+trims, 399 in the extracted array (each finger is a device of its own after
+extraction, against 86 grouped devices in the schematic), about 490 in the
+decoder's standard cells at transistor level and 210 in the steering cells.
+Matrix load, that is the evaluation of these devices, takes 79 % of the run.
+The slow and cold corner no longer costs more than the typical one (the note
+on the slow and cold factorisation). The steps taken so far are in the note
+on simulation time.
 ## 5. Layout of the repository
 
 The repository is organized as given in the following table.
@@ -153,10 +183,10 @@ The repository is organized as given in the following table.
 |---|---|
 | cells/ | one SPICE subcircuit a block; dac8.sp and csarray.sp are generated by tools/ |
 | rtl/ | calibration sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, the calibrate command bench and the bench harness |
+| benches/ | ngspice decks, the calibrate command bench, the bench harness and the calibrated state |
 | meas/ | measurement code for every figure, run on the vectors the decks write |
-| tools/ | gm/ID and delay table builders, netlist generators |
+| tools/ | gm/ID and delay table builders, netlist generators, the array's layout script |
 | tables/ | gm/ID and delay tables, generated by `make tables` |
-| tests/ | measurement tests, sequencer bench, test inputs |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| tests/ | measurement tests, sequencer bench, test inputs and planted faults |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review table, layout picture and notes on design failures |

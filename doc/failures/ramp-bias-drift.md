@@ -25,7 +25,7 @@ current then lifts VBN by about 1.4 mV (the diode's 6 kohm), and VBN recovers
 in about 70 ns (the diode on 12 pF). The filter capacitor went with the
 filter.
 
-**Second fix.** The first whole run after that fix (run D) met the rows at
+**Second fix.** The first whole run after that fix (the `.ci/run` of commit a88fe03) met the rows at
 ff_hot (0.17 and 0.18 LSB) and at ss_cold (0.43 and 0.43 LSB), but tt seed 1
 read 1.22 LSB against 0.21 LSB from its per-cell currents. There the sum of
 the output currents fell from 3207 to 3161 uA with a time constant of about

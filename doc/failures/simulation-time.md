@@ -32,7 +32,8 @@ Three other changes were tried and dropped. KLU instead of Sparse 1.3 saved
 about 15 % but failed the operating point at ss_cold (singular matrix at the PSP
 noise nodes). A sine clock throughout stopped with a time step too small once
 the data path ran, and a sine up to CAL_DONE stopped the zout deck at ss_cold
-and the power deck at tt during the searches (run D). A larger xtrtol (20 and 50) did not change the time points of
+and the power deck at tt during the searches (the `.ci/run` of commit a88fe03).
+A larger xtrtol (20 and 50) did not change the time points of
 the running data path, which costs about 1 s a simulated ns at tt (26 time
 points a ns, 4 iterations each).
 
@@ -55,5 +56,19 @@ the slow and cold factorisation). Steps of two periods were not taken: at
 4 ns of reset the comparator keeps about 0.18 LSB of its previous decision
 (comparator_tr at tt).
 
-The sign-off's measured times are in the README, and what is still over its
-budget is listed in signoff/pending.
+**State after the second round.** The `.ci/run` of commit 94c4d77 took
+505.6 CPU-minutes, more than the 490 of the review, because the circuit grew
+while the decks shrank. The steered trims added 520 devices, the drivers'
+second pull-downs 76, and the extracted array has 399 devices against 86 in
+the schematic, so the whole DAC holds about 2,500 PSP devices and an
+iteration costs about 31 ms at tt instead of 11.5 ms. step, zout and power
+now take 58 CPU-minutes in all, against 213 in the review's run, and the slow
+and cold runs cost no more than the typical ones. The six calibrate runs take
+418 CPU-minutes, 68 to 77 minutes each, of which 79 % is device evaluation.
+Half of the time each run simulates is the 256-code ramp through the running
+data path.
+
+What remains over its budget is listed in signoff/pending. The cuts not yet
+tried are fewer devices in the trim steering (its complement and drivers are
+six of its nine devices) and in the drivers, and reading the static transfer
+from fewer codes than the whole ramp.
