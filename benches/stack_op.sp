@@ -28,10 +28,12 @@ XARRAY
 + VBN 0 csarray
 VSPARE SPARE 0 0.3
 
-* saturation probe: a unit on VBN with its drain held at the source node by a
-* follower reads the array unit's VDsat on the schematic and the extraction
+* saturation probe: a unit with its gate and drain held at VBN and the source
+* node by followers reads the array unit's VDsat on the schematic and the
+* extraction, and loads neither node
+EPGATE PGATE 0 VBN 0 1
 EPROBE PROBE 0 U1S 0 1
-XPROBE PROBE VBN 0 0 sg13_hv_nmos w=6u l=1.35u
+XPROBE PROBE PGATE 0 0 sg13_hv_nmos w=6u l=1.35u
 XT3   U1T3 U1S VDD VBC VDDA VDD 0 trim weight=1
 XT2   U1T2 U1S 0   VBC VDDA VDD 0 trim weight=0.5
 XT1   U1T1 U1S 0   VBC VDDA VDD 0 trim weight=0.25

@@ -85,17 +85,20 @@ CN2   OUTN2 VDDA 1p
 * ------------------------------------------------------------------------------
 * Saturation probes
 * ------------------------------------------------------------------------------
-* A probe device of each trim source's size sits on VBN with its drain held at
-* that source's drain voltage by a follower, so it reads the same VDsat
-* without loading the node, on the schematic and on the extracted array alike.
+* A probe device of each trim source's size copies that source's gate and
+* drain voltages through followers, so it reads the same VDsat on the
+* schematic and on the extracted array alike. Its gate sits on a copy of VBN:
+* on VBN itself its gate area and its drain overlap, which follows the trim
+* drain, would change the VBN step that this bench measures.
+EPG   PG   0 VBN  0 1
 EPR3  PR3  0 U1T3 0 1
 EPR2  PR2  0 U1T2 0 1
 EPR1  PR1  0 U1T1 0 1
 EPR0  PR0  0 U1T0 0 1
-XPR3  PR3  VBN 0 0 sg13_hv_nmos w=6u l=1.35u
-XPR2  PR2  VBN 0 0 sg13_hv_nmos w=6u l=3.1u
-XPR1  PR1  VBN 0 0 sg13_hv_nmos w=6u l=6.6u
-XPR0  PR0  VBN 0 0 sg13_hv_nmos w=6u l=13.6u
+XPR3  PR3  PG  0 0 sg13_hv_nmos w=6u l=1.35u
+XPR2  PR2  PG  0 0 sg13_hv_nmos w=6u l=3.1u
+XPR1  PR1  PG  0 0 sg13_hv_nmos w=6u l=6.6u
+XPR0  PR0  PG  0 0 sg13_hv_nmos w=6u l=13.6u
 
 .control
 set num_threads=1

@@ -7,9 +7,15 @@ stack_op at tt stopped with "no such vector as src" and printed no margin.
 xarray.xu1s. The extraction holds 399 single-finger devices numbered in
 Magic's order, so that device name no longer exists.
 
-**Fix.** VDsat can be read from a probe unit in the bench, with its gate on
-VBN and its drain on the 0.3 V spare node, which no extraction renames. A
-copy of stack_op with that probe gave the same five margins at tt on the
-schematic and on the extraction (source 0.114 V, cascode 0.237 V, switch
-0.157 V, output cascode 0.330 V, idle drain 1.149 V). benches/stack_op.sp
-itself still reads the schematic device.
+**Fix.** VDsat is read from a probe unit in the bench, one finger of the
+unit's size whose gate and drain copy VBN and the array unit's drain through
+followers, so no extraction renames it. trim_step reads its four trim source
+margins the same way, with a probe of each trim source's length.
+
+**Probe on VBN.** The first probes had their gates on VBN itself. In
+trim_step their gate area and their drain overlap, which followed the trim
+drains, disturbed the node the bench measures: the VBN step read 0.067 mV at
+tt with the probes on VBN and 0.041 mV with their gates on a copy of VBN
+(`signoff sim` of trim_step at tt on the schematic array). The probes now
+load neither VBN nor the drains. The margins did not change (0.064 V for the
+trim sources, and the four stack_op margins at every supply crossing at tt).
