@@ -27,11 +27,9 @@ launching fall.
 
 Each row of the specification is listed below with its limit and its figure
 at each corner, two seeds where the row draws mismatch. Every figure is from
-run H, the whole `.ci/run` on a clean clone of commit 94c4d77 on 2026-12-23
+run H, the whole `.ci/run` on a clean clone of commit 1793a78 on 2026-12-23
 (eight cores), which ended SIGNOFF OPEN for dac and SIGNOFF PASS for csarray.
-The commit that follows it changes the documents and removes a `rusage
-totcputime` line, which ngspice does not know and which printed nothing, from
-five benches. Every bench that holds unit sources
+The commit that follows it changes only the documents. Every bench that holds unit sources
 (calibrate, step, zout, power, bias_start, stack_op, cell_switch and
 trim_step) simulates the array extracted from build/gds/csarray.gds with its
 capacitance; every other block is simulated from its schematic with estimated
@@ -70,7 +68,7 @@ at each corner, and the worst crossing is listed.
 | stack_output_cascode_margin (V) | at least 0.1 | 0.249 | 0.334 | 0.176 | met |
 | idle_drain (V), step transient | at most 1.32 | 1.125 | 0.939 | 1.301 | met |
 | idle_drain_switching (V), one cell | at most 1.32 | 1.119 | 0.933 | 1.295 | met |
-| trim_vbn_step (mV) | at most 0.2 | 0.067 | 0.068 | 0.088 | met |
+| trim_vbn_step (mV) | at most 0.2 | 0.041 | 0.038 | 0.056 | met |
 | trim_source_saturation (V) | above 0 | 0.064 | 0.061 | 0.051 | met |
 | driver_fall (ps) | at most 300 | 265 | 243 | 246 | met |
 | driver_vcs_bump (mV) | at most 30 | 9.6 | 2.6 | 20.7 | met |
@@ -145,20 +143,20 @@ and for the short benches, which print no usage, the time from deck to log
 
 | Bench | tt | ss_cold | ff_hot | Runs | Sum |
 |---|---|---|---|---|---|
-| calibrate | 68.1, 68.3 | 69.5, 76.6 | 67.5, 67.8 | 6 | 417.7 |
-| step | 13.0 | 12.9 | 14.6 | 3 | 40.5 |
-| zout | 2.1 | 2.1 | 2.3 | 3 | 6.5 |
-| power | 10.9 | | | 1 | 10.9 |
-| bias_start | 3.7 | 3.6 | 3.5 | 3 | 10.7 |
-| comparator_tr | 5.4 (3 runs) | 1.8 | 1.5 | 5 | 8.7 |
-| stack_op | 0.7 (4 runs) | 0.8 (4 runs) | 0.7 (4 runs) | 12 | 2.1 |
-| cell_switch | 0.7 | 0.8 | 0.7 | 3 | 2.2 |
-| trim_step | 0.6 | 0.6 | 0.6 | 3 | 1.8 |
-| driver_tr | 0.2 | 0.2 | 0.3 | 3 | 0.7 |
-| trim_dump_to_vss fault (trim_step) | 0.6 | 0.6 | 0.6 | 3 | 1.8 |
+| calibrate | 62.4, 62.8 | 63.3, 71.4 | 62.8, 62.2 | 6 | 384.9 |
+| step | 12.0 | 12.1 | 13.3 | 3 | 37.4 |
+| zout | 1.8 | 1.9 | 1.9 | 3 | 5.6 |
+| power | 11.3 | | | 1 | 11.3 |
+| bias_start | 4.1 | 3.5 | 3.7 | 3 | 11.4 |
+| comparator_tr | 5.2 (3 runs) | 1.7 | 2.0 | 5 | 8.9 |
+| stack_op | 0.6 (4 runs) | 1.5 (4 runs) | 0.5 (4 runs) | 12 | 2.6 |
+| cell_switch | 0.6 | 0.6 | 0.5 | 3 | 1.6 |
+| trim_step | 0.6 | 0.7 | 0.6 | 3 | 1.9 |
+| driver_tr | 0.3 | 0.2 | 0.3 | 3 | 0.8 |
+| trim_dump_to_vss fault (trim_step) | 0.4 | 0.4 | 0.4 | 3 | 1.2 |
 
-The whole `.ci/run` took 505.6 CPU-minutes (30,279 s of user and 57 s of
-system time) and 77.9 minutes of wall time on eight cores. That is 2.5 times
+The whole `.ci/run` took 470.1 CPU-minutes (28,153 s of user and 52 s of
+system time) and 72.6 minutes of wall time on eight cores. That is 2.5 times
 the budget of 200 CPU-minutes, and every calibrate run exceeds 30 minutes;
 both misses are listed in signoff/pending. On a machine of two cores the
 sign-off would take about four hours.
@@ -166,12 +164,12 @@ sign-off would take about four hours.
 Calibrate dominates. One run simulates about 2.1 us (the bench's start-up
 wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a
 256-code ramp at 250 MS/s and a hold), in 26,279 accepted time points and
-130,350 Newton iterations at tt, about 31 ms an iteration. The circuit holds
+130,350 Newton iterations at tt, about 29 ms an iteration. The circuit holds
 about 2,500 PSP devices: 722 in the 19 switch drivers, 585 in the steered
 trims, 399 in the extracted array (each finger is a device of its own after
 extraction, against 86 grouped devices in the schematic), about 490 in the
 decoder's standard cells at transistor level and 210 in the steering cells.
-Matrix load, that is the evaluation of these devices, takes 79 % of the run.
+Matrix load, that is the evaluation of these devices, takes 80 % of the run.
 The slow and cold corner no longer costs more than the typical one (the note
 on the slow and cold factorisation). The steps taken so far are in the note
 on simulation time.

@@ -56,15 +56,15 @@ the slow and cold factorisation). Steps of two periods were not taken: at
 4 ns of reset the comparator keeps about 0.18 LSB of its previous decision
 (comparator_tr at tt).
 
-**State after the second round.** The `.ci/run` of commit 94c4d77 took
-505.6 CPU-minutes, more than the 490 of the review, because the circuit grew
-while the decks shrank. The steered trims added 520 devices, the drivers'
+**State after the second round.** The `.ci/run` of commit 1793a78 took
+470.1 CPU-minutes, little less than the 490 of the review, because the
+circuit grew while the decks shrank. The steered trims added 520 devices, the drivers'
 second pull-downs 76, and the extracted array has 399 devices against 86 in
 the schematic, so the whole DAC holds about 2,500 PSP devices and an
-iteration costs about 31 ms at tt instead of 11.5 ms. step, zout and power
-now take 58 CPU-minutes in all, against 213 in the review's run, and the slow
+iteration costs about 29 ms at tt instead of 11.5 ms. step, zout and power
+now take 54 CPU-minutes in all, against 213 in the review's run, and the slow
 and cold runs cost no more than the typical ones. The six calibrate runs take
-418 CPU-minutes, 68 to 77 minutes each, of which 79 % is device evaluation.
+385 CPU-minutes, 62 to 71 minutes each, of which 80 % is device evaluation.
 Half of the time each run simulates is the 256-code ramp through the running
 data path.
 
