@@ -27,9 +27,11 @@ launching fall.
 
 Each row of the specification is listed below with its limit and its figure
 at each corner, two seeds where the row draws mismatch. Every figure is from
-run H, the whole `.ci/run` on a clean clone of commit 1793a78 on 2026-12-23
+run H, the whole `.ci/run` on a clean clone of commit b4c3f1b on 2026-12-23
 (eight cores), which ended SIGNOFF OPEN for dac and SIGNOFF PASS for csarray.
-The commit that follows it changes only the documents. Every bench that holds unit sources
+The `.ci/run` of commit 1793a78, which has the same circuits and benches, gave
+the same figure in every row. The commit that follows run H changes only the
+README and the text of the pending list. Every bench that holds unit sources
 (calibrate, step, zout, power, bias_start, stack_op, cell_switch and
 trim_step) simulates the array extracted from build/gds/csarray.gds with its
 capacitance; every other block is simulated from its schematic with estimated
@@ -143,20 +145,22 @@ and for the short benches, which print no usage, the time from deck to log
 
 | Bench | tt | ss_cold | ff_hot | Runs | Sum |
 |---|---|---|---|---|---|
-| calibrate | 62.4, 62.8 | 63.3, 71.4 | 62.8, 62.2 | 6 | 384.9 |
-| step | 12.0 | 12.1 | 13.3 | 3 | 37.4 |
-| zout | 1.8 | 1.9 | 1.9 | 3 | 5.6 |
-| power | 11.3 | | | 1 | 11.3 |
-| bias_start | 4.1 | 3.5 | 3.7 | 3 | 11.4 |
-| comparator_tr | 5.2 (3 runs) | 1.7 | 2.0 | 5 | 8.9 |
-| stack_op | 0.6 (4 runs) | 1.5 (4 runs) | 0.5 (4 runs) | 12 | 2.6 |
-| cell_switch | 0.6 | 0.6 | 0.5 | 3 | 1.6 |
+| calibrate | 67.5, 68.0 | 68.2, 76.4 | 66.7, 67.0 | 6 | 413.7 |
+| step | 14.8 | 14.4 | 14.0 | 3 | 43.3 |
+| zout | 2.0 | 2.1 | 2.0 | 3 | 6.1 |
+| power | 10.9 | | | 1 | 10.9 |
+| bias_start | 3.7 | 3.6 | 3.8 | 3 | 11.0 |
+| comparator_tr | 5.5 (3 runs) | 1.9 | 1.8 | 5 | 9.1 |
+| stack_op | 0.6 (4 runs) | 1.9 (4 runs) | 0.5 (4 runs) | 12 | 3.0 |
+| cell_switch | 0.7 | 0.7 | 0.6 | 3 | 2.0 |
 | trim_step | 0.6 | 0.7 | 0.6 | 3 | 1.9 |
-| driver_tr | 0.3 | 0.2 | 0.3 | 3 | 0.8 |
-| trim_dump_to_vss fault (trim_step) | 0.4 | 0.4 | 0.4 | 3 | 1.2 |
+| driver_tr | 0.3 | 0.3 | 0.2 | 3 | 0.8 |
+| trim_dump_to_vss fault (trim_step) | 0.5 | 0.5 | 0.5 | 3 | 1.4 |
 
-The whole `.ci/run` took 470.1 CPU-minutes (28,153 s of user and 52 s of
-system time) and 72.6 minutes of wall time on eight cores. That is 2.5 times
+The whole `.ci/run` took 506.0 CPU-minutes (30,306 s of user and 57 s of
+system time) and 77.7 minutes of wall time on eight cores. The same commands
+on commit 1793a78 took 470.1 CPU-minutes and 72.6 minutes, so the times of
+one run vary by about 8 % between runs on this machine. That is 2.5 times
 the budget of 200 CPU-minutes, and every calibrate run exceeds 30 minutes;
 both misses are listed in signoff/pending. On a machine of two cores the
 sign-off would take about four hours.
@@ -164,7 +168,7 @@ sign-off would take about four hours.
 Calibrate dominates. One run simulates about 2.1 us (the bench's start-up
 wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a
 256-code ramp at 250 MS/s and a hold), in 26,279 accepted time points and
-130,350 Newton iterations at tt, about 29 ms an iteration. The circuit holds
+130,350 Newton iterations at tt, about 31 ms an iteration. The circuit holds
 about 2,500 PSP devices: 722 in the 19 switch drivers, 585 in the steered
 trims, 399 in the extracted array (each finger is a device of its own after
 extraction, against 86 grouped devices in the schematic), about 490 in the

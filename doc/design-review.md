@@ -46,5 +46,5 @@ given in the following table.
 | D2 | Cascode bias follows VDDA (source-cascode margin 0.046 V at ss_cold, VDDA 3.63 V); idle drain judged where it is not worst | major | long sink (L 5.4 um) and L 2 um PMOS in the VBC, VBK and VBOC mirror; VBC replica on six array units; output cascode 18 um a finger, keep-alive sink 3/10 and 75 fF on each switch drain | stack_op at the four supply crossings of every corner (rows stack_*_margin); idle_drain judged on the step bench's transient maximum; cell_switch (row idle_drain_switching) | covered (`.ci/run` of commit 1793a78) |
 | D3 | The comparator bench does not run at the sequencer's timing or load | major | comparator_tr runs with 8 ns of reset and 4 ns to decide, on CALA and CALB loaded by steering cells as in dac8, and forces the opposite decision before each trial; the step stays at three periods | comparator_tr prints the hysteresis at every corner (row comparator_hysteresis, at most 1/32 LSB) | covered (`.ci/run` of commit 1793a78); a step of two periods is not reached (note on the comparator reset time) |
 | D4 | INL and DNL from a sampled ramp and a sum of source-cascode currents | none (checked) | both readings kept and printed | calibrate prints inl_ramp_lsb and inl_cells_lsb | covered |
-| D5 | The sign-off does not fit CI (490 CPU-minutes) | major | step, zout and power start from the operating point in the state that calibration leaves; calibrate starts from the operating point with a bench-only start-up wait; one-step handover (82 steps instead of 113); pivot threshold 1e-22 | README section 4, from the `.ci/run` of commit 1793a78 | 470.1 CPU-minutes, still over 200, and every calibrate run over 30 minutes: listed in signoff/pending |
+| D5 | The sign-off does not fit CI (490 CPU-minutes) | major | step, zout and power start from the operating point in the state that calibration leaves; calibrate starts from the operating point with a bench-only start-up wait; one-step handover (82 steps instead of 113); pivot threshold 1e-22 | README section 4, from the `.ci/run` of commit b4c3f1b | 506.0 CPU-minutes, still over 200, and every calibrate run over 30 minutes: listed in signoff/pending |
 | D6 | The power row leaves out the sequencer | minor | the flow reports the sequencer's power, and the datasheet adds it as an estimate | flow bench | model stage |
