@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 RTL_BUILD := build/rtl
 RTL       := rtl/calseq.sv
 
-.PHONY: all rtl netlists tables layout layout-png plots driver-compare test test-meas test-rtl flow signoff check tt clean
+.PHONY: all rtl netlists tables layout layout-png plots driver-compare startup test test-meas test-rtl flow signoff check tt clean
 
 all: rtl netlists
 
@@ -60,6 +60,24 @@ driver-compare:
 	$(PYTHON) tools/plots.py build/driver_compare --only driver
 
 # ------------------------------------------------------------------------------
+# Power-up of the whole DAC at the three corners, outside the sign-off
+# ------------------------------------------------------------------------------
+# signoff sim runs at least two mismatch samples, so seeds 1 and 2 are run.
+# STARTUP_NETLIST=--schematic (the default) simulates the array from its
+# schematic, which halves the cost; set it empty for the extracted array.
+STARTUP_NETLIST ?= --schematic
+
+startup: rtl layout
+	rm -rf build/startup
+	mkdir -p build/startup
+	@pids=""; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/dac.toml startup --corner $$corner --samples 2 $(STARTUP_NETLIST) \
+	    --out build/startup/$$corner > build/startup/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do tail -n 3 build/startup/$$corner.log; done; exit $$status
+
+# ------------------------------------------------------------------------------
 # gm/ID and delay tables from ngspice sweeps
 # ------------------------------------------------------------------------------
 tables:
@@ -99,7 +117,7 @@ signoff: rtl layout
 
 check: test signoff
 
-tt: rtl
+tt: rtl layout
 	$(SIGNOFF) sim signoff/dac.toml calibrate --corner tt
 
 clean:

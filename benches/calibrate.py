@@ -167,6 +167,33 @@ def harness_text():
     return text.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
 
 
+# 25 ohm to VDDA and 1 pF on each output, with a sense source for its current
+OUTPUT_LOADS = ["VIP AVDD LOADP 0",
+                "RLP LOADP OUTP 25",
+                "CLP OUTP 0 1p",
+                "VIN AVDD LOADN 0",
+                "RLN LOADN OUTN 25",
+                "CLN OUTN 0 1p"]
+
+
+def transient(saves, probes, analysis, read_ns):
+    """Control lines up to the measures of every trim net and probe at read_ns."""
+    saves = saves + [f"v({net})" for net in trim_nets()] + list(probes.values())
+    lines = [".control",
+             "set num_threads=1",
+             "set xtrtol=7",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=7"]
+    lines += model.wrap("save " + " ".join(saves))
+    lines += [analysis, "rusage all"]
+    for net in trim_nets():
+        lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
+    for name, probe in probes.items():
+        lines.append(f"meas tran i_{name} find {probe} at={read_ns:.1f}n")
+    return lines
+
+
 def deck(header, netlist, stop_ns, read_ns):
     events, _ = schedule()
     lines = ["calibrate: transistor calibration and ramp of dac8",
@@ -175,34 +202,16 @@ def deck(header, netlist, stop_ns, read_ns):
              harness_text(),
              ".include calseq.inc",
              *clock_sources(),
-             "VIP AVDD LOADP 0",
-             "RLP LOADP OUTP 25",
-             "CLP OUTP 0 1p",
-             "VIN AVDD LOADN 0",
-             "RLN LOADN OUTN 25",
-             "CLN OUTN 0 1p"]
+             *OUTPUT_LOADS]
     lines += data_sources(events)
 
     probes = all_probes()
-    saves = ["v(clk)", "v(cal_done)"] + [f"v(d{bit})" for bit in range(8)] + ["i(vip)", "i(vin)"]
-    saves += [f"v({net})" for net in trim_nets()] + list(probes.values())
-    lines += [".control",
-              "set num_threads=1",
-              "set xtrtol=7",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7"]
-    lines += model.wrap("save " + " ".join(saves))
-    lines.append(f"tran 20p {stop_ns:.1f}n {ramp_start() - 20:.1f}n 500p")
-    lines.append("rusage all")
-    for net in trim_nets():
-        lines.append(f"meas tran {net} find v({net}) at={read_ns:.1f}n")
-    for name, probe in probes.items():
-        lines.append(f"meas tran i_{name} find {probe} at={read_ns:.1f}n")
+    saves = ["v(clk)", "v(cal_done)", "v(cal_ok)"] + [f"v(d{bit})" for bit in range(8)] + ["i(vip)", "i(vin)"]
+    lines += transient(saves, probes, f"tran 20p {stop_ns:.1f}n {ramp_start() - 20:.1f}n 500p", read_ns)
     lines += ["let ioutp = i(vip)", "let ioutn = i(vin)", "let clk = v(clk)",
-              "let cal_done = v(cal_done)"]
+              "let cal_done = v(cal_done)", "let cal_ok = v(cal_ok)"]
     lines += [f"let d{bit} = v(d{bit})" for bit in range(8)]
-    lines.append("wrdata record.txt clk cal_done " + " ".join(f"d{bit}" for bit in range(8))
+    lines.append("wrdata record.txt clk cal_done cal_ok " + " ".join(f"d{bit}" for bit in range(8))
                  + " ioutp ioutn")
     lines += ["echo calibrate_transient_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -322,21 +331,25 @@ def figures(directory, vdd, header, netlist, read_s):
     reference = measures["i_ref"]
     unit = (sum(binary) + bx) / 16
 
-    # Before calibration every unary cell sits at code 8: its own 1 LSB trim
-    # source alone. The trim switch currents give what the search added.
-    # The trim switch conducts from the cell's source node to the trim source,
-    # so its drain current is negative; its size is what counts.
+    # Before calibration every unary cell sits at code 8: its units and its
+    # own 1 LSB trim source, whichever way the search left that source
+    # steered. The trim switch conducts from the cell's source node to the
+    # trim source, so its drain current is negative; its size is what counts.
     untrimmed = []
     for k, (current, code) in enumerate(zip(cells, unary_codes), start=1):
         added = sum(abs(measures[f"i_trim{k}_{bit}"]) for bit in range(4) if (code >> bit) & 1)
-        one = abs(measures[f"i_trim{k}_3"]) if code & 8 else unit
-        untrimmed.append(current - added + one)
+        untrimmed.append(current - added + trim_current(measures, f"trim{k}_3"))
     before = linearity(static_levels(untrimmed, binary, bx))
     summed = linearity(static_levels(cells, binary, bx))
 
     # The search leaves the reference at B + 1 - d, a code below its final one,
-    # within one eighth of a LSB, so d is read to +/- 1/16 LSB.
+    # within one eighth of a LSB, so d is read to +/- 1/16 LSB. This is the
+    # comparator inside dac8; the model bench's comparator deck at the same
+    # seed draws other mismatch values, and its offset is printed beside it.
     offset = (sum(binary) + bx - (reference - unit / 8) - unit / 16) / unit
+    log = model.ngspice(directory, "model_comparator", model.comparator_deck(header, netlist))
+    comparator, _ = model.comparator_params(directory, log, vdd)
+    offset_deck = comparator["offset_ua"] * 1e-6 / unit
 
     # The model at the trim codes that the transistors found, with this die's
     # currents, against the ramp as the transistors' static transfer. The
@@ -352,6 +365,16 @@ def figures(directory, vdd, header, netlist, read_s):
     write_transfer(directory / "transfer.txt", samples, static_levels(cells, binary, bx),
                    static_levels(untrimmed, binary, bx), modelled)
 
+    # Floor of the calibrated INL: the untrimmed B3 against the lower binary
+    # cells (the DNL of every 7 to 8 carry), the offset from B + 1 that every
+    # unary cell shares (REF's step and the comparator's residue), and each
+    # cell's own step
+    group = sum(binary) + bx
+    carry = (binary[0] - sum(binary[1:])) / unit - 1
+    residues = [(current - group) / unit for current in cells]
+    common = float(np.mean(residues))
+    spread = max(abs(residue - common) for residue in residues)
+
     # The sequencer adds one code to the reference after its search, so a
     # search that ended at 0 leaves code 1: the reference's range is 1 to 31.
     margin = min([min(code, 15 - code) for code in unary_codes] + [min(ref_code - 1, 31 - ref_code)])
@@ -359,15 +382,20 @@ def figures(directory, vdd, header, netlist, read_s):
            ("trim_margin_codes", margin),
            ("ref_code", ref_code)]
     out += [(f"trim_code_{k}", code) for k, code in enumerate(unary_codes, start=1)]
-    out += [("offset_lsb", offset),
+    out += [("offset_in_dac8_lsb", offset),
+            ("offset_deck_lsb", offset_deck),
+            ("cal_ok", int(read_cal_ok(ramp, read_s, vdd))),
             ("inl_lsb", max(sampled.inl_max, summed.inl_max)),
             ("dnl_lsb", max(sampled.dnl_max, summed.dnl_max)),
             ("inl_ramp_lsb", sampled.inl_max),
             ("dnl_ramp_lsb", sampled.dnl_max),
             ("inl_cells_lsb", summed.inl_max),
             ("dnl_cells_lsb", summed.dnl_max),
-            ("inl_uncalibrated_lsb", before.inl_max),
-            ("dnl_uncalibrated_lsb", before.dnl_max),
+            ("inl_uncalibrated_cells_lsb", before.inl_max),
+            ("dnl_uncalibrated_cells_lsb", before.dnl_max),
+            ("binary_carry_error_lsb", carry),
+            ("cells_common_offset_lsb", common),
+            ("cells_own_offset_lsb", spread),
             ("function_error_lsb", function),
             ("model_error_lsb", model_error),
             ("unit_ua", unit * 1e6),
@@ -378,52 +406,84 @@ def figures(directory, vdd, header, netlist, read_s):
     return out
 
 
-# ------------------------------------------------------------------------------
-# Main
-# ------------------------------------------------------------------------------
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"calibrate: {error.args[0]} is not set", file=sys.stderr)
-        return 2
+def read_cal_ok(ramp, read_s, vdd):
+    """CAL_OK at the end of the run; it is valid while CAL_DONE is high."""
+    if float(ramp.at("cal_done", read_s)) < vdd / 2:
+        raise MeasError("CAL_DONE is low at the end of the run")
+    return float(ramp.at("cal_ok", read_s)) > vdd / 2
 
-    # sequencer with the bench's start-up wait, compiled into the run folder
-    build = subprocess.run(["iverilog", "-g2012", f"-Pcalseq_cosim.WAIT_STEPS={BENCH_WAIT_STEPS}",
-                            "-o", str(directory / "calseq_cosim"),
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+def bench_environment(bench):
+    """The sign-off's variables of a run, or None with the missing one reported."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as error:
+        print(f"{bench}: {error.args[0]} is not set", file=sys.stderr)
+        return None
+
+
+def build_sequencer(directory, wait_steps=None, replace=()):
+    """Compiles the sequencer into the run folder and writes its calseq.inc.
+
+    wait_steps overrides the start-up wait; replace holds (old, new) lines of
+    benches/calseq.inc, each of which must occur exactly once.
+    """
+    option = [f"-Pcalseq_cosim.WAIT_STEPS={wait_steps}"] if wait_steps is not None else []
+    build = subprocess.run(["iverilog", "-g2012", *option, "-o", str(directory / "calseq_cosim"),
                             str(ROOT / "rtl" / "calseq.sv"), str(ROOT / "rtl" / "calseq_cosim.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
-        print(f"calibrate: iverilog failed\n{build.stderr}", file=sys.stderr)
-        return 1
+        raise MeasError(f"iverilog failed\n{build.stderr}")
     calseq = (ROOT / "benches" / "calseq.inc").read_text()
     if "$RUN/calseq_cosim" not in calseq:
-        print("calibrate: benches/calseq.inc does not name $RUN/calseq_cosim", file=sys.stderr)
-        return 1
+        raise MeasError("benches/calseq.inc does not name $RUN/calseq_cosim")
+    for old, new in replace:
+        if calseq.count(old) != 1:
+            raise MeasError(f"benches/calseq.inc: expected one line '{old}'")
+        calseq = calseq.replace(old, new)
     (directory / "calseq.inc").write_text(calseq.replace("$RUN", str(directory)))
-    _, stop = schedule()
-    (directory / "calibrate.sp").write_text(deck(header, netlist, stop, stop - 1.0))
 
-    run = subprocess.run(["ngspice", "-b", "calibrate.sp"], cwd=directory,
+
+def run_deck(directory, name, text):
+    """Runs NAME.sp in batch; its control block must echo NAME_transient_done."""
+    (directory / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory,
                          capture_output=True, text=True)
     (directory / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "calibrate_transient_done" not in run.stdout:
-        print(f"calibrate: ngspice failed (exit {run.returncode}); see {directory / 'ngspice.log'}",
-              file=sys.stderr)
-        return 1
+    if run.returncode != 0 or f"{name}_transient_done" not in run.stdout:
+        raise MeasError(f"ngspice failed (exit {run.returncode}); see {directory / 'ngspice.log'}")
 
-    try:
-        results = figures(directory, vdd, header, netlist, (stop - 1.0) * 1e-9)
-    except (MeasError, model.BenchError, modelsim.ModelError) as error:
-        print(f"calibrate: {error}", file=sys.stderr)
-        return 1
+
+def print_figures(results):
     for name, value in results:
         print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    environment = bench_environment("calibrate")
+    if environment is None:
+        return 2
+    header, netlist, directory, vdd = environment
+
+    # sequencer with the bench's start-up wait, compiled into the run folder
+    _, stop = schedule()
+    try:
+        build_sequencer(directory, BENCH_WAIT_STEPS)
+        run_deck(directory, "calibrate", deck(header, netlist, stop, stop - 1.0))
+        results = figures(directory, vdd, header, netlist, (stop - 1.0) * 1e-9)
+    except (MeasError, model.BenchError, modelsim.ModelError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
+    print_figures(results)
     return 0
 
 

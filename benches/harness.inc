@@ -50,4 +50,11 @@ XDAC   CLK D7 D6 D5 D4 D3 D2 D1 D0 DRSTN IREF OUTP OUTN
 + T5_3 T5_2 T5_1 T5_0 T6_3 T6_2 T6_1 T6_0 T7_3 T7_2 T7_1 T7_0 T8_3 T8_2 T8_1 T8_0
 + T9_3 T9_2 T9_1 T9_0 T10_3 T10_2 T10_1 T10_0 T11_3 T11_2 T11_1 T11_0 T12_3 T12_2 T12_1 T12_0
 + T13_3 T13_2 T13_1 T13_0 T14_3 T14_2 T14_1 T14_0 T15_3 T15_2 T15_1 T15_0
-+ TR4 TR3 TR2 TR1 TR0 CMPCLK CMPEN CMPOUT AVDD DVDD 0 dac8
++ TR4 TR3 TR2 TR1 TR0 CMPCLK CMPEN CMPOUT BRDY AVDD DVDD 0 dac8
+
+* ------------------------------------------------------------------------------
+* BRDY load
+* ------------------------------------------------------------------------------
+* D input of the sequencer's first synchroniser flop (1.6 fF in the kit's
+* Liberty) and its wire
+XBRDYLOAD BRDY 0 cparasitic c=3f

@@ -76,6 +76,10 @@ def main():
         failures += seed_failures
         summary = re.search(r"^seed \d+: .*$", text, re.M)
         print(summary.group(0) if summary else f"seed {seed}:", f"({seed_failures} failed checks)")
+        timing = re.search(r"^seed \d+ request: .*$", text, re.M)
+        if timing is None:
+            fail(f"no request timing in {log}")
+        print(timing.group(0))
 
     # Reset test
     log = work / "tb_calseq_reset.log"

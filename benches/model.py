@@ -6,9 +6,12 @@
 
 The static currents come from an operating point of the same dac8 netlist at
 the seed, with the sequencer's ports driven from sources in the calibrated
-state (every trim on), so they are that die's. Each trim source's current is
-the sum of its two steering switches' currents, and a cell's own current is
-its source cascode's less the trims it carries.
+state (every trim on), so they are that die's. One DC sweep of temperature
+gives them at the corner's own temperature and at the far ends of -40 to
+85 C, where the INL is taken with the trim codes found at the corner's own
+temperature. The comparator and single-cell figures stay the corner's. Each
+trim source's current is the sum of its two steering switches' currents, and
+a cell's own current is its source cascode's less the trims it carries.
 
 The comparator offset d comes from a small comparator deck at the same seed,
 not from dac8's own comparator. The kit draws mismatch in netlist order, so
@@ -50,6 +53,7 @@ from meas.static import linearity                      # noqa: E402
 
 UNARY = 15
 BINARY = [8, 4, 2, 1]
+TEMPERATURE_RANGE = (-40.0, 85.0)
 LSB = 10e-6
 PERIOD_NS = 4.0
 
@@ -102,7 +106,7 @@ def printed(log, names):
     return values
 
 
-def vectors(path, names):
+def vectors(path, names, shortest=10):
     lines = pathlib.Path(path).read_text().splitlines()
     if not lines or lines[0].split() != names:
         raise BenchError(f"{path}: header is not {' '.join(names)}")
@@ -110,7 +114,7 @@ def vectors(path, names):
         data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
     except ValueError:
         raise BenchError(f"{path}: unparsed line") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < shortest:
         raise BenchError(f"{path}: garbled or short record")
     return {name: data[:, k] for k, name in enumerate(names)}
 
@@ -151,9 +155,30 @@ def op_probes():
     return probes
 
 
-def op_deck(header, netlist):
+def sweep_temperatures(corner_temp):
+    """The corner's own temperature and the far ends of the range."""
+    ends = [end for end in TEMPERATURE_RANGE if end != corner_temp]
+    return [corner_temp] + ends
+
+
+def temperature_sweep(temperatures):
+    """Start, stop and step of one DC sweep that passes every temperature."""
+    points = sorted(set(temperatures))
+    if any(point != round(point) for point in points):
+        raise BenchError(f"temperatures {points} are not whole degrees")
+    if len(points) == 1:
+        return points[0], points[0], 1
+    step = 0
+    for point in points[1:]:
+        step = math.gcd(step, int(point - points[0]))
+    return points[0], points[-1], step
+
+
+def op_deck(header, netlist, temperatures):
     harness = (ROOT / "benches" / "harness.inc").read_text()
     harness = harness.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
+    start, stop, step = temperature_sweep(temperatures)
+    probes = op_probes()
     lines = ["model_op: dac8 at its operating point in the calibrated state",
              f".include {header}",
              f".include {netlist}",
@@ -163,19 +188,44 @@ def op_deck(header, netlist):
     lines += [f"VD{bit} DIN{bit} 0 0" for bit in range(8)]
     lines += ["VIP AVDD LOADP 0", "RLP LOADP OUTP 25", "CLP OUTP 0 1p",
               "VIN AVDD LOADN 0", "RLN LOADN OUTN 25", "CLN OUTN 0 1p",
-              ".control", "set num_threads=1", "op"]
-    for name, probe in op_probes().items():
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=10",
+              "",
+              "* The first Newton run from zero always fails on this netlist (NaN in",
+              "* the stdcell flops and drivers), so go straight to gmin stepping.",
+              "option noopiter",
+              "",
+              "* Every other temperature continues from the one before, which takes a",
+              "* few iterations where a new operating point takes hundreds.",
+              "save avdd outn vip#branch vin#branch"]
+    names = list(probes.values())
+    lines += ["save " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]
+    lines += [f"dc temp {start} {stop} {step}"]
+    for name, probe in probes.items():
         lines.append(f"let {name} = {probe}")
-        lines.append(f"echo \"{name} = $&{name}\"")
     lines += ["let ioutp = i(vip)", "let ioutn = i(vin)", "let drop = v(avdd) - v(outn)",
-              "echo \"ioutp = $&ioutp\"", "echo \"ioutn = $&ioutn\"", "echo \"drop = $&drop\"",
+              "wrdata model_op.txt " + " ".join([*probes, "ioutp", "ioutn", "drop"]),
               "echo model_op_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def static_params(log):
-    names = list(op_probes()) + ["ioutp", "ioutn", "drop"]
-    value = printed(log, names)
+def op_values(path, temperatures):
+    """Probe values of the operating-point sweep at each wanted temperature."""
+    names = ["temp-sweep", *op_probes(), "ioutp", "ioutn", "drop"]
+    record = vectors(path, names, shortest=1)
+    found = {}
+    for temperature in temperatures:
+        rows = np.flatnonzero(np.abs(record["temp-sweep"] - temperature) < 1e-6)
+        if len(rows) != 1:
+            raise BenchError(f"{path}: no single operating point at {temperature} C")
+        found[temperature] = {name: float(record[name][rows[0]]) for name in names[1:]}
+    return found
+
+
+def static_params(value):
     params = {}
 
     # A closed trim switch conducts from the cell's source node into the
@@ -298,6 +348,8 @@ def comparator_deck(header, netlist):
              "set wr_singlescale",
              "set wr_vecnames",
              "option numdgt=7",
+             "option noopiter",
+             "save clkc out xdut.x2p xdut.x2n vma#branch vmr#branch",
              "",
              "* preamp zero with the comparator enabled and its clock low",
              "* Swept over +/-4 LSB, twice the reference trim range, so an offset that",
@@ -327,7 +379,9 @@ def comparator_deck(header, netlist):
              "echo \"onoise = $&onoise\"",
              "",
              "* decision search, trials rising by 1/16 LSB across the zero",
-             f"tran 50p {stop:.2f}n",
+             "* The step may grow to 1 ns where the lines are quiet. This halves the",
+             "* run and leaves every decision as it was with 50 ps steps.",
+             f"tran 50p {stop:.2f}n 0 1n",
              "wrdata comparator_tran.txt v(clkc) v(out)",
              "echo model_comparator_done",
              ".endc",
@@ -423,18 +477,22 @@ def cell_deck(header, netlist):
              "set wr_singlescale",
              "set wr_vecnames",
              "option numdgt=7",
+             "option noopiter",
+             "save clk vmp#branch vmn#branch xcell.dp xcell.dn",
+             "save @n.xcell.xkp.nsg13_hv_nmos[gds] @n.xcell.xkn.nsg13_hv_nmos[gds]",
              "",
              "* conducting side lowered by 0.1 V at DC",
              f"dc vmn 0 {ZOUT_STEP_V} {ZOUT_STEP_V}",
              "let zout_change = i(vmn)[0] - i(vmn)[1]",
              "echo \"zout_change = $&zout_change\"",
              "",
-             "* keep-alive sinks against the drain of each side",
-             "op",
-             "let keep_gp = @n.xcell.xkp.nsg13_hv_nmos[gds]",
-             "let keep_gn = @n.xcell.xkn.nsg13_hv_nmos[gds]",
-             "let drain_p = v(xcell.dp)",
-             "let drain_n = v(xcell.dn)",
+             "* keep-alive sinks against the drain of each side, at the unshifted point",
+             "let keep_sweep_p = @n.xcell.xkp.nsg13_hv_nmos[gds]",
+             "let keep_sweep_n = @n.xcell.xkn.nsg13_hv_nmos[gds]",
+             "let keep_gp = keep_sweep_p[0]",
+             "let keep_gn = keep_sweep_n[0]",
+             "let drain_p = v(xcell.dp)[0]",
+             "let drain_n = v(xcell.dn)[0]",
              "echo \"keep_gp = $&keep_gp\"",
              "echo \"keep_gn = $&keep_gn\"",
              "echo \"drain_p = $&drain_p\"",
@@ -532,7 +590,34 @@ def margin(figures):
     return min([min(code, 15 - code) for code in codes] + [min(reference - 1, 31 - reference)])
 
 
-def model_figures(directory, params, seed):
+def calibration_ok(figures):
+    """CAL_OK as the sequencer printed it with CAL_DONE."""
+    value = figures.get("cal_ok")
+    if value not in (0, 1):
+        raise BenchError(f"the model calibration printed no cal_ok of 0 or 1 ({value})")
+    return int(value)
+
+
+def unary_codes(figures):
+    return [int(figures[f"trim_code_{k}"]) for k in range(1, UNARY + 1)]
+
+
+def temperature_inl(directory, params, shifted, codes, ref_code):
+    """Worst INL at other temperatures with the trim codes of the corner's own.
+
+    shifted maps each temperature to the static parameters of the same die
+    there; the comparator and the single-cell figures are the corner's.
+    """
+    worst = {}
+    for temperature, static in shifted.items():
+        moved = dict(params, **static)
+        moved["keep_n_ua"] += params["keep_shift_ua"]
+        levels = modelsim.static_transfer(directory, moved, codes, ref_code)
+        worst[temperature] = linearity(levels).inl_max
+    return worst
+
+
+def model_figures(directory, params, seed, shifted=None):
     unit = (sum(params[f"binary{weight}_ua"] for weight in BINARY) + params["bx_ua"]) / 16
     record = directory / "model_record.txt"
     figures, levels = modelsim.calibrate(directory, params, "model", seed=seed, record=record,
@@ -544,6 +629,7 @@ def model_figures(directory, params, seed):
     write_levels(directory / "model_levels.txt", levels)
 
     out = [("cal_done", 1),
+           ("cal_ok", calibration_ok(figures)),
            ("trim_margin_codes", margin(figures)),
            ("ref_code", int(figures["ref_code"]))]
     out += [(f"trim_code_{k}", int(figures[f"trim_code_{k}"])) for k in range(1, UNARY + 1)]
@@ -554,6 +640,11 @@ def model_figures(directory, params, seed):
             ("sfdr_dbc", spectrum.sfdr_dbc),
             ("sfdr_spur_bin", spectrum.spur_bin),
             ("unit_ua", unit)]
+
+    if shifted:
+        inl = temperature_inl(directory, params, shifted, unary_codes(figures), int(figures["ref_code"]))
+        out.append(("inl_temperature_lsb", max(inl.values())))
+        out += [(f"inl_at_{temperature_tag(t)}_lsb", value) for t, value in inl.items()]
 
     # comparator offset forced to either end of four sigma of its budget
     forced_runs = []
@@ -570,6 +661,11 @@ def model_figures(directory, params, seed):
     return out
 
 
+def temperature_tag(temperature):
+    degrees = int(round(temperature))
+    return f"minus{-degrees}c" if degrees < 0 else f"{degrees}c"
+
+
 def write_levels(path, levels):
     rows = ["code idiff_a"] + [f"{code} {level:.9e}" for code, level in enumerate(levels)]
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
@@ -584,7 +680,9 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        seed = int(os.environ["SIGNOFF_SEED"])
+        # A nominal run has no mismatch seed, and its model noise takes seed 1.
+        seed = int(os.environ["SIGNOFF_SEED"] or 1)
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         print(f"model: {error} in the bench environment", file=sys.stderr)
         return 2
@@ -592,8 +690,11 @@ def main():
     started = time.process_time()
     try:
         modelsim.compile_model(directory)
-        log = ngspice(directory, "model_op", op_deck(header, netlist))
-        params, balance = static_params(log)
+        temperatures = sweep_temperatures(corner_temp)
+        ngspice(directory, "model_op", op_deck(header, netlist, temperatures))
+        values = op_values(directory / "model_op.txt", temperatures)
+        params, balance = static_params(values[corner_temp])
+        shifted = {t: static_params(values[t])[0] for t in temperatures[1:]}
         log = ngspice(directory, "model_comparator", comparator_deck(header, netlist))
         comparator, preamp = comparator_params(directory, log, vdd)
         params.update(comparator)
@@ -601,7 +702,7 @@ def main():
         params.update(cell_params(directory, log, vdd))
         params["keep_n_ua"] += params["keep_shift_ua"]
         modelsim.write_params(directory / "model.params", params)
-        results = model_figures(directory, params, seed)
+        results = model_figures(directory, params, seed, shifted)
     except (BenchError, MeasError, modelsim.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

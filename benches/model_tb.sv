@@ -38,7 +38,7 @@ module model_tb;
     // --------------------------------------------------------------------------
     // Sequencer and model
     // --------------------------------------------------------------------------
-    logic                   cmp_out, cal_done, seq_drstn, cmp_en, cmp_clk;
+    logic                   cmp_out, cal_done, cal_ok, seq_drstn, cmp_en, cmp_clk;
     logic                   sel_binary, park_binary;
     logic [UNARY-1:0]       sel, park;
     logic [4*UNARY-1:0]     seq_trim;
@@ -51,8 +51,10 @@ module model_tb;
     logic [7:0]             d = 8'd0;
     real                    ioutp, ioutn;
 
+    // no request, bias ready throughout
     calseq sequencer (
-        .clk, .rst_n, .cmp_out, .cal_done, .data_rst_n(seq_drstn), .cmp_en, .cmp_clk,
+        .clk, .rst_n, .cal_req(1'b0), .bias_ready(1'b1), .cmp_out, .cal_done, .cal_ok,
+        .data_rst_n(seq_drstn), .cmp_en, .cmp_clk,
         .sel, .park, .sel_binary, .park_binary, .trim(seq_trim), .trim_ref(seq_trim_ref)
     );
 
@@ -108,6 +110,7 @@ module model_tb;
                 $finish;
             end
             $display("cal_done = 1");
+            $display("cal_ok = %0d", cal_ok);
             $display("cal_ns = %0.1f", $realtime);
             $display("ref_code = %0d", seq_trim_ref);
             for (int k = 0; k < UNARY; k++)

@@ -18,10 +18,16 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Inputs and outputs
 # ------------------------------------------------------------------------------
 # RST_N is timed like any other input, so the recovery and removal checks of
-# the two synchroniser flops are reported with the rest.
-set_input_delay  $io_delay -clock clk [get_ports {rst_n cmp_out}]
+# the two synchroniser flops are reported with the rest. CAL_REQ and
+# BIAS_READY are asynchronous too and enter two-flop synchronisers. They get
+# the same input delay so that no synchroniser input is left unconstrained.
+set async_inputs [get_ports {rst_n cal_req bias_ready}]
+
+set_input_delay  $io_delay -clock clk [get_ports cmp_out]
+set_input_delay  $io_delay -clock clk $async_inputs
 set_output_delay $io_delay -clock clk [all_outputs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp_out}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports cmp_out]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $async_inputs
 set_load 0.02 [all_outputs]
 
 # ------------------------------------------------------------------------------

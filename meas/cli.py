@@ -6,9 +6,11 @@
 import argparse
 import sys
 
+import numpy as np
+
 from .record import MeasError, load
 from .static import function_error, linearity, ramp_samples, staircase_levels
-from .startup import bias_settle
+from .startup import STEADY_WINDOW, bias_settle, brdy_edges, ready_fall, ready_margin, until
 from .step import measure_step
 from .supply import output_impedance, supply_power
 
@@ -42,13 +44,40 @@ def staircase_figures(record, options):
 
 
 def bias_start_figures(record, options):
-    currents = [name for name in record.columns if name.startswith("icell")]
-    if not currents:
-        raise MeasError(f"{record.source}: no cell current column (icell...)")
     if options.end_ns is None:
         raise MeasError("bias_start needs --end-ns, the stop time of the deck")
     record.check_window(record.start, options.end_ns * 1e-9 * (1 - 1e-6), "transient")
-    return [("settle_ns", bias_settle(record, currents) * 1e9)]
+    if options.iref_absent:
+        rises, _ = brdy_edges(record)
+        return ([("brdy_rises", len(rises)), ("brdy_max_v", float(np.max(record["brdy"])))]
+                + ready_current(record))
+
+    whole = record
+    if options.lost_ns is not None:
+        record = until(record, options.lost_ns * 1e-9)
+    currents = [name for name in record.columns if name.startswith("icell")]
+    if not currents:
+        raise MeasError(f"{record.source}: no cell current column (icell...)")
+    settle = bias_settle(record, currents)
+    figures = [("settle_ns", settle * 1e9)]
+    if "brdy" not in record:
+        return figures
+
+    # BRDY figures
+    rises, _ = brdy_edges(record)
+    margin = ready_margin(record, settle)
+    figures += [("brdy_rises", len(rises)), ("ready_ns", (settle + margin) * 1e9),
+                ("margin_ns", margin * 1e9)]
+    if options.lost_ns is not None:
+        figures.append(("ready_fall_ns", ready_fall(whole, options.lost_ns * 1e-9) * 1e9))
+    return figures + ready_current(record)
+
+
+def ready_current(record):
+    """Supply currents of the bias-ready detector over the steady window."""
+    start = record.end - STEADY_WINDOW
+    return [(f"{name}_ua", abs(record.mean(name, start, record.end, "steady window")) * 1e6)
+            for name in ("iready_vdda", "iready_vdd")]
 
 
 BENCHES = {
@@ -71,6 +100,10 @@ def parser():
                         help="power: earliest start of the averaging window")
     result.add_argument("--end-ns", type=float,
                         help="bias_start: stop time of the deck, which the record must reach")
+    result.add_argument("--lost-ns", type=float,
+                        help="bias_start: time at which IREF is removed again")
+    result.add_argument("--iref-absent", action="store_true",
+                        help="bias_start: IREF never flows, so only BRDY is judged")
     result.add_argument("--settle-ns", type=float, default=20.0,
                         help="zout: wait after the voltage step (default 20)")
     result.add_argument("--window-ns", type=float, default=None,

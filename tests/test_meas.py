@@ -736,3 +736,119 @@ def test_bias_start_rejects_a_record_stopped_early(tmp_path):
     run = subprocess.run([sys.executable, "-m", "meas", "bias_start", str(path), "--end-ns", "800"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0 and "settle_ns = " in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Bias-ready
+# ------------------------------------------------------------------------------
+def ready_record(ready=None, fall=None, end=1500e-9, dt=0.5e-9, follow=0.0):
+    """Cells settling as in startup_record, BRDY rising at `ready` and falling
+    at `fall`; `follow` is the fraction of VDD that BRDY tracks before it rises."""
+    t = np.arange(0, end + dt / 2, dt)
+    vdd = 1.2 * np.clip(t / 100e-9, 0, 1)
+    level = np.full_like(t, follow)
+    if ready is not None:
+        level = np.maximum(level, np.clip((t - ready) / 1e-9, 0, 1))
+    if fall is not None:
+        level = np.where(t >= fall, 1 - np.clip((t - fall) / 1e-9, 0, 1), level)
+    icell = 160e-6 * (1 - np.exp(-np.maximum(t - 100e-9, 0) / 50e-9))
+    return Record({"time": t, "icell1": icell, "brdy": level * vdd, "vdd": vdd,
+                   "iready_vdda": np.full_like(t, -1e-6), "iready_vdd": np.full_like(t, 2e-6)})
+
+
+SETTLED = 100e-9 + 50e-9 * math.log(100)
+
+
+def test_ready_margin_after_the_cells_settle():
+    record = ready_record(ready=900e-9)
+    margin = meas.startup.ready_margin(record, meas.bias_settle(record, ["icell1"]))
+    assert margin == pytest.approx(900.5e-9 - SETTLED, abs=1e-9)
+
+
+def test_ready_before_the_cells_settle_gives_a_negative_margin():
+    record = ready_record(ready=200e-9)
+    assert meas.startup.ready_margin(record, meas.bias_settle(record, ["icell1"])) < 0
+
+
+def test_ready_that_never_rises_fails():
+    with pytest.raises(MeasError, match="never rises"):
+        meas.startup.ready_margin(ready_record(), SETTLED)
+
+
+def test_ready_following_the_supply_ramp_counts_as_a_rise():
+    rises, _ = meas.startup.brdy_edges(ready_record(ready=900e-9, follow=0.7))
+    assert len(rises) == 1 and rises[0] < 10e-9
+    rises, _ = meas.startup.brdy_edges(ready_record(ready=900e-9, follow=0.3))
+    assert rises == [pytest.approx(900.5e-9, abs=1e-10)]
+
+
+def test_ready_fall_after_the_loss_of_iref():
+    record = ready_record(ready=900e-9, fall=1300e-9)
+    assert meas.startup.ready_fall(record, 1250e-9) == pytest.approx(50.5e-9, abs=1e-10)
+    with pytest.raises(MeasError, match="does not fall"):
+        meas.startup.ready_fall(ready_record(ready=900e-9), 1250e-9)
+
+
+def test_until_keeps_the_record_before_the_loss():
+    part = meas.startup.until(ready_record(ready=900e-9), 1200e-9)
+    assert part.end == pytest.approx(1200e-9)
+    with pytest.raises(MeasError, match="before the end"):
+        meas.startup.until(ready_record(ready=900e-9), 1600e-9)
+
+
+def write_record(path, record):
+    names = list(record.columns)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row)
+                                for row in zip(*(record[name] for name in names))]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def bias_start_cli(path, *extra):
+    return subprocess.run([sys.executable, "-m", "meas", "bias_start", str(path), "--end-ns", "1500",
+                           *extra], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_bias_start_prints_the_margin_and_the_detector_current(tmp_path):
+    run = bias_start_cli(write_record(tmp_path / "normal.txt", ready_record(ready=900e-9)))
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["margin_ns"]) == pytest.approx(900.5 - SETTLED * 1e9, abs=1)
+    assert figures["brdy_rises"] == "1"
+    assert float(figures["iready_vdda_ua"]) == pytest.approx(1.0)
+    assert float(figures["iready_vdd_ua"]) == pytest.approx(2.0)
+
+
+def test_bias_start_fails_when_ready_never_rises(tmp_path):
+    run = bias_start_cli(write_record(tmp_path / "late.txt", ready_record()))
+    assert run.returncode == 1
+    assert "margin_ns" not in run.stdout and "never rises" in run.stderr
+
+
+def test_bias_start_with_iref_lost_reads_the_fall(tmp_path):
+    path = write_record(tmp_path / "lost.txt", ready_record(ready=900e-9, fall=1300e-9))
+    run = bias_start_cli(path, "--lost-ns", "1250")
+    assert run.returncode == 0, run.stderr
+    assert "ready_fall_ns = 50.5" in run.stdout
+    run = bias_start_cli(write_record(tmp_path / "kept.txt", ready_record(ready=900e-9)),
+                         "--lost-ns", "1250")
+    assert run.returncode == 1 and "does not fall" in run.stderr
+
+
+def test_bias_start_with_iref_absent_counts_rises(tmp_path):
+    run = bias_start_cli(write_record(tmp_path / "absent.txt", ready_record(follow=0.02)),
+                         "--iref-absent")
+    assert run.returncode == 0, run.stderr
+    assert "brdy_rises = 0" in run.stdout
+    assert "brdy_max_v = 0.024" in run.stdout
+    run = bias_start_cli(write_record(tmp_path / "glitch.txt", ready_record(follow=0.7)),
+                         "--iref-absent")
+    assert "brdy_rises = 1" in run.stdout
+
+
+def test_ready_high_from_the_first_row_counts_as_a_rise():
+    record = ready_record(ready=900e-9)
+    record.columns["vdd"] = np.full_like(record.t, 1.2)
+    record.columns["brdy"] = np.full_like(record.t, 1.2)
+    rises, _ = meas.startup.brdy_edges(record)
+    assert rises == [0.0]

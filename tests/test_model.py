@@ -12,7 +12,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model  # noqa: E402
 import modelsim  # noqa: E402
+from meas.static import linearity  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
@@ -147,3 +149,75 @@ def test_model_stops_on_bad_parameter_file(tmp_path):
                               "+trim_ref=16"], capture_output=True, text=True)
         assert "FATAL" in run.stdout + run.stderr, tag
         assert not (tmp_path / f"{tag}.levels").exists(), tag
+
+
+# ------------------------------------------------------------------------------
+# Bench helpers: temperatures, CAL_OK, INL at another temperature
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, expected", [(27.0, [27.0, -40.0, 85.0]),
+                                              (-40.0, [-40.0, 85.0]),
+                                              (85.0, [85.0, -40.0])])
+def test_sweep_temperatures(corner, expected):
+    assert model.sweep_temperatures(corner) == expected
+
+
+def test_temperature_sweep_hits_every_point():
+    assert model.temperature_sweep([27.0, -40.0, 85.0]) == (-40.0, 85.0, 1)
+    assert model.temperature_sweep([-40.0, 85.0]) == (-40.0, 85.0, 125)
+    assert model.temperature_sweep([85.0, -40.0]) == (-40.0, 85.0, 125)
+    with pytest.raises(model.BenchError):
+        model.temperature_sweep([27.5, 85.0])
+
+
+def test_op_values_picks_each_temperature(tmp_path):
+    names = ["temp-sweep", *model.op_probes(), "ioutp", "ioutn", "drop"]
+    rows = [" ".join(names)]
+    for temperature in (-40.0, -39.0, 27.0, 85.0):
+        rows.append(" ".join([f"{temperature}"] + [f"{temperature * 1e-6 + k * 1e-9:.6e}"
+                                                   for k in range(len(names) - 1)]))
+    (tmp_path / "op.txt").write_text("\n".join(rows) + "\n")
+    values = model.op_values(tmp_path / "op.txt", [27.0, -40.0, 85.0])
+    assert values[27.0]["cs1"] == pytest.approx(27e-6)
+    assert values[-40.0]["drop"] == pytest.approx(-40e-6 + (len(names) - 2) * 1e-9)
+    with pytest.raises(model.BenchError, match="12.0"):
+        model.op_values(tmp_path / "op.txt", [12.0])
+
+
+def test_op_values_refuses_garbled_record(tmp_path):
+    (tmp_path / "op.txt").write_text("temp-sweep cs1\n27 1e-4\n")
+    with pytest.raises(model.BenchError, match="header"):
+        model.op_values(tmp_path / "op.txt", [27.0])
+
+
+def test_calibration_ok_parsed():
+    assert model.calibration_ok({"cal_done": 1.0, "cal_ok": 1.0}) == 1
+    assert model.calibration_ok({"cal_done": 1.0, "cal_ok": 0.0}) == 0
+    for bad in ({"cal_done": 1.0}, {"cal_ok": 2.0}, {"cal_ok": 0.5}):
+        with pytest.raises(model.BenchError, match="cal_ok"):
+            model.calibration_ok(bad)
+
+
+def test_cal_ok_printed_by_sequencer(tmp_path):
+    figures, _ = modelsim.calibrate(tmp_path, exact_params(0.0), "cal")
+    assert figures["cal_done"] == 1
+    assert model.calibration_ok(figures) == 1
+
+
+def test_temperature_inl_of_shifted_cells(tmp_path):
+    params = exact_params(0.0)
+    codes = [8] * UNARY
+    # every cell the same at the corner, then cell 8 alone 0.3 LSB high
+    for k in range(1, UNARY + 1):
+        params[f"cell{k}_ua"] = 15 * LSB_UA
+    params.update(binary8_ua=80.0, binary4_ua=40.0, binary2_ua=20.0, binary1_ua=10.0, bx_ua=10.0)
+    cold = {"cell8_ua": 15.3 * LSB_UA}
+    hot = {"cell8_ua": 14.9 * LSB_UA}
+    worst = model.temperature_inl(tmp_path, params, {-40.0: cold, 85.0: hot}, codes, 16)
+
+    # about half the cell's error on either side of its step, after the
+    # end-point line takes up the rest
+    levels = modelsim.static_transfer(tmp_path, dict(params, **cold), codes, 16)
+    assert worst[-40.0] == pytest.approx(linearity(levels).inl_max, abs=1e-9)
+    assert 0.12 < worst[-40.0] < 0.18
+    assert 0.03 < worst[85.0] < 0.07

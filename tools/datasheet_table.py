@@ -17,8 +17,8 @@ LIMITS = ROOT / "signoff" / "dac.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
-EXTRACTED = {"calibrate", "step", "zout", "power", "bias_start", "stack_op", "cell_switch",
-             "trim_step"}
+EXTRACTED = {"calibrate", "step", "zout", "power", "bias_start", "bias_start_late",
+             "bias_start_absent", "stack_op", "cell_switch", "trim_step"}
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed sequencer"}
 LISTED = 2
 

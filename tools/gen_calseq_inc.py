@@ -22,8 +22,11 @@ STATE_REF_CODE = 31
 RELEASE_NS = 8.1
 
 
+INPUTS = ["CLK", "RST_N", "CAL_REQ", "BRDY", "CMPOUT"]
+
+
 def outputs():
-    return (["CAL_DONE", "DRSTN", "CMPEN", "CMPCLK", "SELB", "PARKB"]
+    return (["CAL_DONE", "CAL_OK", "DRSTN", "CMPEN", "CMPCLK", "SELB", "PARKB"]
             + [f"SEL{k}" for k in range(UNARY, 0, -1)]
             + [f"PARK{k}" for k in range(UNARY, 0, -1)]
             + [f"T{k}_{bit}" for k in range(UNARY, 0, -1) for bit in range(3, -1, -1)]
@@ -40,19 +43,19 @@ def banner(name, description):
 # ------------------------------------------------------------------------------
 def sequencer():
     names = outputs()
-    assert len(names) == 101, "the wrapper's output vector is 101 bits"
+    assert len(names) == 102, "the wrapper's output vector is 102 bits"
     out = banner("calseq.inc", "calibration sequencer in d_cosim")
     out += ["* The deck compiles the sequencer from rtl/ into its run folder ($RUN), with",
             "* the short start-up wait that a deck starting from its operating point allows.",
             "* Its pins are ordered as in the wrapper, most significant bit first.",
             "* The bridges and d_cosim default to 1 ns delays; they are set to 10 ps."]
-    out += wrap(["CLK", "RST_N", "CMPOUT"] + names + ["VDD", "VSS"], ".subckt calseq_bench")
+    out += wrap(INPUTS + names + ["VDD", "VSS"], ".subckt calseq_bench")
 
     out += ["", "* Inputs at half the logic supply",
-            "abridge_in [CLK RST_N CMPOUT] [dclk drst dcmp] to_digital",
+            "abridge_in [CLK RST_N CAL_REQ BRDY CMPOUT] [dclk drst dreq dbrdy dcmp] to_digital",
             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
             "", "* Sequencer",
-            "asequencer [dclk drst dcmp]"]
+            "asequencer [dclk drst dreq dbrdy dcmp]"]
     out += wrap([f"d_{name.lower()}" for name in names], "+ [")
     out[-1] += " ] sequencer"
     out += [".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"$RUN/calseq_cosim\"] delay=10p",
@@ -68,8 +71,11 @@ def sequencer():
 
     out += ["", "* Reset released on the CLK fall at 8 ns, through 50 ohm, clear of a rising edge",
             "VRST   RSTSRC 0 pwl(0 0 8n 0 8.05n {vdd})",
-            "RRST   RSTSRC RST_N 50"]
-    out += wrap(["CLK", "RST_N", "CMPOUT"] + names + ["DVDD", "0", "calseq_bench"], "XSEQ")
+            "RRST   RSTSRC RST_N 50",
+            "", "* No calibration request, through 50 ohm",
+            "VCALREQ CALREQSRC 0 0",
+            "RCALREQ CALREQSRC CAL_REQ 50"]
+    out += wrap(INPUTS + names + ["DVDD", "0", "calseq_bench"], "XSEQ")
     return "\n".join(out) + "\n"
 
 
@@ -77,7 +83,7 @@ def sequencer():
 # State after calibration from bench sources
 # ------------------------------------------------------------------------------
 def state():
-    names = outputs()[1:]
+    names = outputs()[2:]
     high = set()
     for k in range(1, UNARY + 1):
         high |= {f"T{k}_{bit}" for bit in range(4) if STATE_UNARY_CODE >> bit & 1}

@@ -30,7 +30,7 @@ def ports():
     trim = [f"T{k}_{bit}" for k in range(1, UNARY + 1) for bit in range(3, -1, -1)]
     trim_ref = [f"TR{bit}" for bit in range(4, -1, -1)]
     return (["CLK"] + data + ["DRSTN", "IREF", "OUTP", "OUTN"] + sel + park
-            + ["SELB", "PARKB"] + trim + trim_ref + ["CMPCLK", "CMPEN", "CMPOUT", "VDDA", "VDD", "VSS"])
+            + ["SELB", "PARKB"] + trim + trim_ref + ["CMPCLK", "CMPEN", "CMPOUT", "BRDY", "VDDA", "VDD", "VSS"])
 
 
 
@@ -48,7 +48,7 @@ def netlist():
     out += wrap(ports(), ".subckt dac8")
 
     out += ruled("Bias generator")
-    out.append("xbias IREF VBN VBC VBOC VBK VL VDDA VDD VSS bias")
+    out.append("xbias IREF VBN VBC VBOC VBK VL SU PB VDDA VDD VSS biasgen")
 
     out += ruled("Current-source array")
     array_ports = []
@@ -113,6 +113,11 @@ def netlist():
     for bit in range(3, -1, -1):
         out.append(f"xwire_gpb{bit} GPB{bit} VSS cparasitic c={WIRE_FF['GATE']}f")
         out.append(f"xwire_gnb{bit} GNB{bit} VSS cparasitic c={WIRE_FF['GATE']}f")
+
+    out += ruled("Bias-ready detector")
+    out.append("* Placed last: the kit draws mismatch in netlist order, so devices placed")
+    out.append("* earlier would give every seed another die.")
+    out.append("xready SU PB BRDY VDDA VDD VSS ready")
 
     out.append(".ends dac8")
     return "\n".join(out) + "\n"
