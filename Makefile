@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 RTL_BUILD := build/rtl
 RTL       := rtl/calseq.sv
 
-.PHONY: all rtl netlists tables layout layout-png plots driver-compare startup test test-meas test-rtl flow signoff check tt clean
+.PHONY: all rtl netlists nodesets tables layout layout-png plots driver-compare startup test test-meas test-rtl flow signoff check tt clean
 
 all: rtl netlists
 
@@ -28,6 +28,13 @@ netlists:
 	$(PYTHON) tools/gen_csarray.py
 	$(PYTHON) tools/gen_calseq_inc.py
 	git diff --exit-code -- cells/dac8.sp cells/csarray.sp benches/calseq.inc benches/state.inc
+
+# ------------------------------------------------------------------------------
+# Nodesets of the model bench's decks, one a corner; committed, and written
+# again after a change to a netlist that the decks hold
+# ------------------------------------------------------------------------------
+nodesets: rtl layout
+	$(PYTHON) tools/gen_model_nodeset.py
 
 # ------------------------------------------------------------------------------
 # Drawn current-source array; the picture in doc/ is committed

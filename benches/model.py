@@ -29,6 +29,14 @@ resistance. The other cells' output capacitance is not on its outputs.
 
 The SFDR record is the model's differential output averaged over each clock
 period (20 points a period), one sample a period.
+
+Each of the three decks starts its operating point from a .nodeset of the
+nominal die at the same corner (benches/nodeset/, written by
+tools/gen_model_nodeset.py). A nodeset only seeds Newton's first iterations:
+the point found is the same die's own, to within the solver's tolerance,
+where gmin stepping from zero took about 800 iterations of the dac8 netlist.
+A node of the nodeset that the netlist no longer has is counted and printed
+(nodeset_missing), so a stale nodeset shows.
 """
 
 import math
@@ -56,6 +64,7 @@ BINARY = [8, 4, 2, 1]
 TEMPERATURE_RANGE = (-40.0, 85.0)
 LSB = 10e-6
 PERIOD_NS = 4.0
+NODESET_DIR = ROOT / "benches" / "nodeset"
 
 # Coherent record: 379 cycles (prime) in 4096 codes, 23.13 MHz at 250 MS/s
 RECORD_SAMPLES = 4096
@@ -94,6 +103,26 @@ def ngspice(directory, name, text):
     if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", log, re.MULTILINE):
         raise BenchError(f"ngspice {name} reported an error; see {directory / name}.log")
     return log
+
+
+def nodeset(deck):
+    """The .nodeset of a deck at the run's corner, and the line that takes it.
+
+    MODEL_NODESET=off is for tools/gen_model_nodeset.py only, which writes the
+    nodesets from decks that start from zero by gmin stepping.
+    """
+    if os.environ.get("MODEL_NODESET") == "off":
+        return ["* no nodeset (MODEL_NODESET=off): gmin stepping from zero", "option noopiter"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    path = NODESET_DIR / f"{deck}_{corner}.inc"
+    if not path.is_file():
+        raise BenchError(f"no nodeset {path} for corner '{corner}'; make nodesets writes it")
+    return [f".include {path}"]
+
+
+def nodeset_missing(log):
+    """Nodes of the nodeset that the netlist does not have."""
+    return len(re.findall(r"Nodeset on non-existent node", log))
 
 
 def printed(log, names):
@@ -161,30 +190,49 @@ def sweep_temperatures(corner_temp):
     return [corner_temp] + ends
 
 
-def temperature_sweep(temperatures):
-    """Start, stop and step of one DC sweep that passes every temperature."""
+def temperature_sweeps(temperatures):
+    """DC temperature sweeps that pass every temperature: start, stop, step.
+
+    The first runs between the ends of the wanted temperatures, continuing
+    from one end to the other in one step. A temperature between the ends is
+    an operating point of its own: one sweep through -40, 27 and 85 C needs
+    1 C steps, 126 points where two fresh operating points from the nodeset
+    cost less.
+    """
     points = sorted(set(temperatures))
     if any(point != round(point) for point in points):
         raise BenchError(f"temperatures {points} are not whole degrees")
-    if len(points) == 1:
-        return points[0], points[0], 1
-    step = 0
-    for point in points[1:]:
-        step = math.gcd(step, int(point - points[0]))
-    return points[0], points[-1], step
+    low, high = points[0], points[-1]
+    sweeps = [(low, high, max(high - low, 1))]
+    sweeps += [(point, point, 1) for point in points[1:-1]]
+    return sweeps
+
+
+def op_records(directory, temperatures):
+    """The record files of the operating-point sweeps, one an analysis."""
+    count = len(temperature_sweeps(temperatures))
+    return [directory / ("model_op.txt" if k == 0 else f"model_op_{k + 1}.txt")
+            for k in range(count)]
 
 
 def op_deck(header, netlist, temperatures):
     harness = (ROOT / "benches" / "harness.inc").read_text()
     harness = harness.replace(".include cells/dac8.sp", f".include {ROOT / 'cells' / 'dac8.sp'}")
-    start, stop, step = temperature_sweep(temperatures)
     probes = op_probes()
+    start_lines = nodeset("model_op")
+    nodeset_control = [line for line in start_lines if line.startswith("option")]
+    if not nodeset_control:
+        # From the nodeset, KLU reaches the same point as Sparse (to 2e-8 at
+        # ss_cold) in about 2 s less; from zero it failed at ss_cold with a
+        # singular matrix at the PSP noise nodes, so gmin stepping keeps Sparse.
+        nodeset_control = ["option klu"]
     lines = ["model_op: dac8 at its operating point in the calibrated state",
              f".include {header}",
              f".include {netlist}",
              harness,
              f".include {ROOT / 'benches' / 'state.inc'}",
-             "VCLK CLKSRC 0 0"]
+             "VCLK CLKSRC 0 0",
+             *[line for line in start_lines if not line.startswith("option")]]
     lines += [f"VD{bit} DIN{bit} 0 0" for bit in range(8)]
     lines += ["VIP AVDD LOADP 0", "RLP LOADP OUTP 25", "CLP OUTP 0 1p",
               "VIN AVDD LOADN 0", "RLN LOADN OUTN 25", "CLN OUTN 0 1p",
@@ -194,34 +242,40 @@ def op_deck(header, netlist, temperatures):
               "set wr_vecnames",
               "option numdgt=10",
               "",
-              "* The first Newton run from zero always fails on this netlist (NaN in",
-              "* the stdcell flops and drivers), so go straight to gmin stepping.",
-              "option noopiter",
+              "* From zero the first Newton run always fails on this netlist (NaN in",
+              "* the stdcell flops and drivers) and gmin stepping takes about 800",
+              "* iterations, so Newton starts from the nominal die's nodeset.",
+              *nodeset_control,
               "",
-              "* Every other temperature continues from the one before, which takes a",
-              "* few iterations where a new operating point takes hundreds.",
+              "* The far end of the sweep continues from the near one in a few",
+              "* iterations; a temperature between the ends has its own analysis.",
               "save avdd outn vip#branch vin#branch"]
     names = list(probes.values())
     lines += ["save " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]
-    lines += [f"dc temp {start} {stop} {step}"]
-    for name, probe in probes.items():
-        lines.append(f"let {name} = {probe}")
-    lines += ["let ioutp = i(vip)", "let ioutn = i(vin)", "let drop = v(avdd) - v(outn)",
-              "wrdata model_op.txt " + " ".join([*probes, "ioutp", "ioutn", "drop"]),
-              "echo model_op_done", ".endc", ".end"]
+    for (start, stop, step), record in zip(temperature_sweeps(temperatures),
+                                           op_records(pathlib.Path("."), temperatures)):
+        lines += ["", f"dc temp {start} {stop} {step}"]
+        for name, probe in probes.items():
+            lines.append(f"let {name} = {probe}")
+        lines += ["let ioutp = i(vip)", "let ioutn = i(vin)", "let drop = v(avdd) - v(outn)",
+                  f"wrdata {record.name} " + " ".join([*probes, "ioutp", "ioutn", "drop"])]
+    lines += ["echo model_op_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def op_values(path, temperatures):
-    """Probe values of the operating-point sweep at each wanted temperature."""
+def op_values(paths, temperatures):
+    """Probe values of the operating-point sweeps at each wanted temperature."""
     names = ["temp-sweep", *op_probes(), "ioutp", "ioutn", "drop"]
-    record = vectors(path, names, shortest=1)
+    records = [vectors(path, names, shortest=1) for path in paths]
     found = {}
     for temperature in temperatures:
-        rows = np.flatnonzero(np.abs(record["temp-sweep"] - temperature) < 1e-6)
+        rows = [(path, record, row) for path, record in zip(paths, records)
+                for row in np.flatnonzero(np.abs(record["temp-sweep"] - temperature) < 1e-6)]
         if len(rows) != 1:
-            raise BenchError(f"{path}: no single operating point at {temperature} C")
-        found[temperature] = {name: float(record[name][rows[0]]) for name in names[1:]}
+            names_read = ", ".join(str(path) for path in paths)
+            raise BenchError(f"{names_read}: no single operating point at {temperature} C")
+        _, record, row = rows[0]
+        found[temperature] = {name: float(record[name][row]) for name in names[1:]}
     return found
 
 
@@ -269,6 +323,7 @@ def static_params(value):
 # Comparator: DC zero of the preamp, noise, then a short decision search
 # ------------------------------------------------------------------------------
 def comparator_deck(header, netlist):
+    start_lines = nodeset("model_comparator")
     cycle = 12.0
     first = 21.0
     points = []
@@ -342,13 +397,14 @@ def comparator_deck(header, netlist):
              "xload  q qn 0 out vdd vdd 0 sg13g2_dfrbp_1",
              "xwire  out 0 cparasitic c=10f",
              ".options reltol=1e-4",
+             *[line for line in start_lines if not line.startswith("option")],
              "",
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames",
              "option numdgt=7",
-             "option noopiter",
+             *[line for line in start_lines if line.startswith("option")],
              "save clkc out xdut.x2p xdut.x2n vma#branch vmr#branch",
              "",
              "* preamp zero with the comparator enabled and its clock low",
@@ -431,6 +487,7 @@ ZOUT_STEP_V = 0.1
 
 
 def cell_deck(header, netlist):
+    start_lines = nodeset("model_cell")
     spares = " ".join(["SPARE"] * 81)
     lines = ["model_cell: one 16 LSB cell switched by its driver into its load",
              f".include {header}",
@@ -471,13 +528,14 @@ def cell_deck(header, netlist):
              "RN    MN   OUTN 25",
              "CN    OUTN VDDA 1p",
              "XWN   OUTN 0 cparasitic c=120f",
+             *[line for line in start_lines if not line.startswith("option")],
              "",
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames",
              "option numdgt=7",
-             "option noopiter",
+             *[line for line in start_lines if line.startswith("option")],
              "save clk vmp#branch vmn#branch xcell.dp xcell.dn",
              "save @n.xcell.xkp.nsg13_hv_nmos[gds] @n.xcell.xkn.nsg13_hv_nmos[gds]",
              "",
@@ -691,14 +749,17 @@ def main():
     try:
         modelsim.compile_model(directory)
         temperatures = sweep_temperatures(corner_temp)
-        ngspice(directory, "model_op", op_deck(header, netlist, temperatures))
-        values = op_values(directory / "model_op.txt", temperatures)
+        log = ngspice(directory, "model_op", op_deck(header, netlist, temperatures))
+        missing = nodeset_missing(log)
+        values = op_values(op_records(directory, temperatures), temperatures)
         params, balance = static_params(values[corner_temp])
         shifted = {t: static_params(values[t])[0] for t in temperatures[1:]}
         log = ngspice(directory, "model_comparator", comparator_deck(header, netlist))
+        missing += nodeset_missing(log)
         comparator, preamp = comparator_params(directory, log, vdd)
         params.update(comparator)
         log = ngspice(directory, "model_cell", cell_deck(header, netlist))
+        missing += nodeset_missing(log)
         params.update(cell_params(directory, log, vdd))
         params["keep_n_ua"] += params["keep_shift_ua"]
         modelsim.write_params(directory / "model.params", params)
@@ -713,6 +774,7 @@ def main():
         print(f"{name} = {value:.6g}")
     for name in ["keep_shift_ua", "excess_ppm", *modelsim.DYNAMIC_NAMES]:
         print(f"{name} = {params[name]:.6g}")
+    print(f"nodeset_missing = {missing}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time() - started:.1f}")
     return 0
