@@ -566,6 +566,23 @@ module tb_calseq #(
             fail("outputs not at their reset values during reset");
     endtask
 
+    // RST_N held low for hold_ns, with the reset values checked at its fall
+    // and at its end
+    task automatic hold_reset(real hold_ns);
+        rst_n = 1'b0;
+        #0.05 check_reset_values();
+        #(hold_ns);
+        check_reset_values();
+    endtask
+
+    // A reset, then a power-on calibration that must repeat the codes
+    task automatic reset_and_power_on(real hold_ns, logic [4*UNARY-1:0] trim_expected,
+                                      logic [4:0] trim_ref_expected, string codes_case,
+                                      string ok_case);
+        hold_reset(hold_ns);
+        power_on_again(trim_expected, trim_ref_expected, codes_case, ok_case);
+    endtask
+
     // A power-on calibration from reset that must repeat the first one's codes
     task automatic power_on_again(logic [4*UNARY-1:0] trim_expected, logic [4:0] trim_ref_expected,
                                   string codes_case, string ok_case);
@@ -714,10 +731,7 @@ module tb_calseq #(
         #13 rst_n = 1'b1;
         @(posedge park[abort_cell]);
         #(5.3 + run_seed % 7);
-        rst_n = 1'b0;
-        #0.05 check_reset_values();
-        #(3 * PERIOD_NS + 1.7);
-        check_reset_values();
+        hold_reset(3 * PERIOD_NS + 1.7);
 
         // ----------------------------------------------------------------------
         // Power-on calibration on a late bias that drops once during its wait
@@ -748,12 +762,8 @@ module tb_calseq #(
         // Reset after CAL_DONE, on a ready bias, gives the same codes
         // ----------------------------------------------------------------------
         #(PERIOD_NS + 0.9);
-        rst_n = 1'b0;
-        #0.05 check_reset_values();
-        #(2 * PERIOD_NS + 2.3);
-        check_reset_values();
-        power_on_again(trim_power, trim_ref_power, "a calibration after CAL_DONE",
-                       "a second power-on calibration");
+        reset_and_power_on(2 * PERIOD_NS + 2.3, trim_power, trim_ref_power,
+                           "a calibration after CAL_DONE", "a second power-on calibration");
 
         // ----------------------------------------------------------------------
         // Request with data running
@@ -857,12 +867,9 @@ module tb_calseq #(
         @(posedge park[abort_cell]);
         #(2.9 + run_seed % 5);
         watching = 0;
-        rst_n = 1'b0;
-        #0.05 check_reset_values();
-        #(3 * PERIOD_NS + 0.6);
-        check_reset_values();
-        power_on_again(trim_power, trim_ref_power, "a calibration after a reset in a request",
-                       "a calibration after a reset in a request");
+        reset_and_power_on(3 * PERIOD_NS + 0.6, trim_power, trim_ref_power,
+                           "a calibration after a reset in a request",
+                           "a calibration after a reset in a request");
 
         // ----------------------------------------------------------------------
         // A cell out of its trim range
