@@ -3,7 +3,8 @@
 shimtrim-dac is an 8-bit, 250 MS/s current-steering DAC hard macro in IHP
 SG13G2 for the laser-modulation path of a burst-mode optical transmitter. Its
 15 unary cells are trimmed at start-up against a reference cell by an on-chip
-comparator and a successive-approximation sequencer. Full scale is 2.56 mA
+comparator and a successive-approximation sequencer, once the bias is ready,
+and again whenever the host requests it. Full scale is 2.56 mA
 (10 uA a LSB), delivered differentially into 25 ohm per side with 1 pF, the
 loads returning to the 3.3 V cell supply VDDA. Drivers, decoder, comparator
 and logic run from 1.2 V (VDD).
@@ -19,7 +20,9 @@ is [doc/datasheet.md](doc/datasheet.md).
  BX (1 LSB) -------------------------------------------------------------------------------> OUTN
  CLK ----> clock gate (opens when the data path leaves reset) --> decoder and drivers
  IREF ---> bias generator --> VBN, VBC, VBOC, VBK, VL --> cells and drivers
+            bias generator --> bias-ready detector --> BRDY --> sequencer
  cells --> CALA / CALB --> sense resistors --> preamp --> StrongARM --> sequencer --> trim, sel, park
+ RST_N, CAL_REQ --> sequencer --> CAL_DONE, CAL_OK
 ```
 
 A code is registered on the CLK rise and launched into the switches on the
@@ -30,17 +33,18 @@ launching fall.
 
 Each row of the specification is listed below with its limit and its figure
 at each corner, two seeds where the row draws mismatch and the worst of 20
-seeds for the model. Every figure is from run I, the whole `.ci/run` on a
-clean clone of commit 818a0d6 on 2026-12-24 (eight cores), which ended SIGNOFF
-PASS for dac and for csarray. The commit that follows run I changes only the
-documents, the plots drawn from run I's records and the pending list. Every
+seeds for the model. Every figure is from run J, the whole `.ci/run` on a
+clean clone of commit 4e8392a on 2026-12-24 (eight cores), which ended SIGNOFF
+PASS for dac and for csarray. The commit that follows run J changes only the
+documents, the plots drawn from run J's records and the pending list. Every
 bench that holds unit sources (calibrate, step, zout, power, bias_start,
-stack_op, cell_switch and trim_step) simulates the array extracted from
-build/gds/csarray.gds with its capacitance; every other block is simulated
-from its schematic with estimated wire loads. driver_tr and comparator_tr hold
-no part of the array. The model rows come from the real-number model with
-parameters from the same corner. What is not met or not run stands in
-signoff/pending. The datasheet gives the same figures with the source of each.
+bias_start_late, bias_start_absent, stack_op, cell_switch and trim_step)
+simulates the array extracted from build/gds/csarray.gds with its
+capacitance; every other block is simulated from its schematic with
+estimated wire loads. driver_tr and comparator_tr hold no part of the array.
+The model rows come from the real-number model with parameters from the same
+corner. What is not met or not run stands in signoff/pending. The datasheet
+gives the same figures with the source of each.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -54,22 +58,27 @@ signoff/pending. The datasheet gives the same figures with the source of each.
 | glitch (fA*s) | at most 20 | 3.71 | 5.35 | 3.62 | met |
 | settle (ns) | at most 3.0 | 2.21 | 2.57 | 1.99 | met |
 | zout (kohm) | at least 10 | 1282 | 1179 | 1263 | met |
-| power (mW) | at most 20 | 15.91 | | | met (transistors; with the sequencer's 0.124 mW from the flow, about 16.0) |
+| power (mW) | at most 20 | 15.91 | | | met (transistors; with the sequencer's 0.194 mW from the flow, about 16.1) |
 | model_agreement (LSB) | at most 0.1 | 0.034, 0.035 | 0.034, 0.031 | 0.020, 0.023 | met |
 | model_cal_done | 1 | 1 (20 seeds) | 1 (20 seeds) | 1 (20 seeds) | met |
 | model_trim_margin (codes) | at least 1 | 4 (worst of 20) | 4 (worst of 20) | 4 (worst of 20) | met |
 | sfdr_stretch (dBc) | at least 60 | 64.5 (worst of 20) | 63.4 (worst of 20) | 67.2 (worst of 20) | stretch, met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| setup_slack, hold_slack (ns) | at least 0 | 0.479, 0.114 | | | met |
+| setup_slack, hold_slack (ns) | at least 0 | 0.455, 0.048 | | | met |
 | route_violations | 0 | 0 | | | met |
 
-The rows of the design review are given in the following table. stack_op is
-run at the four crossings of VDD (1.08 and 1.32 V) and VDDA (2.97 and 3.63 V)
-at each corner, and the worst crossing is listed.
+The project's own rows, from the design reviews, are given in the following
+table. stack_op is run at the four crossings of VDD (1.08 and 1.32 V) and
+VDDA (2.97 and 3.63 V) at each corner, and the worst crossing is listed;
+bias_ready_margin_crossing is bias_start at ff_hot with VDDA at 2.97 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| bias_start_settle (ns) | at most 600 | 537 | 498 | 558 | met |
+| bias_start_settle (ns) | at most 600 | 535 | 497 | 555 | met |
+| bias_ready_margin (ns), cells settled to BRDY | at least 0 | 486 | 696 | 309 | met |
+| bias_ready_margin_crossing (ns) | at least 0 | | | 299 | met |
+| bias_ready_late_margin (ns), IREF 1 us late | at least 0 | 479 | 668 | 297 | met |
+| bias_ready_absent (BRDY rises), IREF absent | 0 | 0 | 0 | 0 | met |
 | stack_source_margin (V) | at least 0.05 | 0.103 | 0.114 | 0.085 | met |
 | stack_cascode_margin (V) | at least 0.05 | 0.135 | 0.089 | 0.186 | met |
 | stack_switch_margin (V) | at least 0.1 | 0.146 | 0.183 | 0.104 | met |
@@ -84,30 +93,89 @@ at each corner, and the worst crossing is listed.
 | comparator_decision (ns) | at most 4 | 0.55 | 0.95 | 0.40 | met |
 | comparator_offset (LSB) | -0.6 to 0.6 | 0.002, 0.019 | | | met |
 | comparator_hysteresis (LSB) | -1/32 to 1/32 | -0.009 | -0.021 | -0.003 | met |
+| model_trim_margin_nominal (codes), nominal die | at least 1 | 6 | | | met |
+| model_nodeset_current (missing nodes) | 0 | 0 | 0 | 0 | met |
+| inl_temperature_stretch (LSB), far end of -40 to 85 C | at most 0.5 | 0.287 (worst of 20) | 0.236 (worst of 20) | 0.252 (worst of 20) | stretch, met |
 
 The drawn array's own row, csarray_unit_match in signoff/csarray.toml, holds
 every group's current to its count of units at tt on the extracted array
-without mismatch; it reads 1.2e-13 % in run I. The array passes DRC with no
-error and LVS with a match, and measures 15,821 um2. Its picture is
-doc/csarray.png.
+without mismatch; it reads 1.2e-13 % in run J. The array passes DRC with no error and
+LVS with a match, and measures 15,821 um2. Its picture is doc/csarray.png.
 
 The calibrate bench also prints, for information, the INL before calibration
-from the per-cell currents with every trim at its reset code. It is given in
-the following table beside the calibrated INL, for seeds 1 and 2 (LSB).
+from the per-cell currents, each unary cell at its reset code 8 with its own
+1 LSB trim source, and the parts of the calibrated INL's floor. They are
+given in the following table for seeds 1 and 2 (LSB); the datasheet's
+section 5 names each printed figure.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| INL before calibration | 0.140, 0.299 | 0.157, 0.337 | 0.126, 0.259 |
-| INL after calibration | 0.177, 0.213 | 0.198, 0.186 | 0.159, 0.161 |
+| INL before calibration, per-cell currents | 0.140, 0.305 | 0.157, 0.337 | 0.126, 0.267 |
+| INL after calibration, worse of ramp and per-cell currents | 0.177, 0.213 | 0.198, 0.186 | 0.159, 0.161 |
+| B3 less B2 + B1 + B0 + 1 LSB (untrimmed carry) | -0.153, 0.122 | -0.169, 0.135 | -0.139, 0.110 |
+| offset from B + 1 shared by the unary cells | 0.041, -0.039 | 0.034, 0.070 | 0.044, -0.014 |
+| largest own residue of a unary cell | 0.054, 0.051 | 0.079, 0.057 | 0.054, 0.080 |
 
-Seed 1 draws an array that is already within 0.16 LSB, and there the trim
-steps of 1/8 LSB and the comparator's residue leave the INL slightly higher.
-The comparator offset referred to the cell current was -0.094 and 0.104 LSB
-at tt, -0.068 and -0.004 LSB at ss_cold and -0.113 and 0.099 LSB at ff_hot.
-The step bench also prints the latency from the registering CLK rise (2.77,
-3.08 and 2.62 ns at tt, ss_cold and ff_hot), the VL bump (27.8, 30.3 and
-25.9 mV) and the VCS excursion (20.0, 26.5 and 21.4 mV). zout reads megohms
-because two cascodes stand over every unit source at DC.
+The floor of the calibrated INL is not the comparator. A calibration leaves
+each unary cell within its 1/8 LSB step of the binary group plus BX, but the
+8 LSB binary cell B3 is not trimmed, so its carry error (0.11 to 0.17 LSB in
+size here) repeats in all 16 segments; REF's own 1/8 LSB step and the
+comparator's residue add an offset shared by every unary cell (up to
+0.07 LSB), and each cell its own residue (0.05 to 0.08 LSB). Seed 1 draws an
+array that is already within 0.16 LSB, and there the calibrated INL ends
+slightly higher than before. The comparator offset inside dac8, read from
+REF's code, was -0.094 and 0.104 LSB at tt, -0.068 and -0.004 LSB at ss_cold
+and -0.113 and 0.099 LSB at ff_hot; the comparator_offset row is
+comparator_tr's separate draw. The step bench also prints the latency from
+the registering CLK rise (2.77, 3.08 and 2.62 ns at tt, ss_cold and ff_hot),
+the VL bump (27.8, 30.3 and 25.9 mV) and the VCS excursion (20.0, 26.5 and
+21.4 mV). zout reads megohms because two cascodes stand over every unit
+source at DC.
+
+The model bench also reads the INL of each die at the far end of -40 to
+85 C with the trim codes found at the corner's own temperature: at most
+0.287 LSB over the 60 dies, at most 0.09 LSB above the same die's INL at its
+own temperature, so temperature alone does not call for a re-calibration
+(datasheet, section 8.1).
+
+### 2.1 Power-up of the whole DAC
+
+`make startup` ramps both supplies from zero in 100 ns with RST_N released
+at the start of the ramp and IREF arriving 1 us later, and runs the whole
+dac8 with the product's sequencer (its own 648 ns wait after BRDY) until
+after CAL_DONE, at the three corners and seeds 1 and 2, with the array from
+its schematic. It was run on 2026-12-24 on commit 4032554, whose startup
+bench, netlists and sequencer are unchanged up to the commit of run J (run S,
+six runs sharing eight cores, 265 CPU-minutes and 48 minutes of wall time). Every run
+reached CAL_DONE with CAL_OK high, and BRDY rose once, never before IREF. The
+results are given in the following table, with times from the start of the
+ramp and the INL and DNL from the per-cell currents at the end of the run.
+
+| Corner, seed | BRDY (ns) | CAL_DONE (ns) | CAL_OK | REF code | Unary codes 1 to 15 | Margin (codes) | INL (LSB) | DNL (LSB) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 1947.5 | 3610.1 | 1 | 18 | 9 9 10 10 10 9 9 11 10 11 10 9 10 10 9 | 4 | 0.138 | 0.097 | 2599 |
+| tt, 2 | 1925.4 | 3586.1 | 1 | 18 | 9 9 9 10 8 9 9 9 8 9 9 8 8 10 10 | 5 | 0.194 | 0.109 | 2661 |
+| ss_cold, 1 | 2108.6 | 3770.1 | 1 | 18 | 9 9 10 10 10 9 9 11 10 11 10 9 11 11 9 | 4 | 0.245 | 0.101 | 2544 |
+| ss_cold, 2 | 2082.0 | 3742.1 | 1 | 18 | 9 9 9 10 8 9 9 10 8 9 9 9 8 10 11 | 4 | 0.146 | 0.126 | 2497 |
+| ff_hot, 1 | 1802.2 | 3466.1 | 1 | 18 | 9 9 10 10 9 9 9 10 10 11 10 9 10 10 9 | 4 | 0.127 | 0.095 | 2699 |
+| ff_hot, 2 | 1782.3 | 3446.1 | 1 | 18 | 8 8 8 9 8 8 8 9 8 9 8 8 8 9 9 | 6 | 0.140 | 0.079 | 2904 |
+
+BRDY rose 782 to 1109 ns after IREF began its 100 ns ramp, and CAL_DONE 1.66 us after
+BRDY at every corner (the 648 ns wait and the 1.01 us calibration). The
+array from its schematic is another die than the extracted array of the
+calibrate bench at the same seed, so the codes and INL differ from those of
+section 2 and are within the same limits.
+
+The first run of this bench, with a sine clock through the whole run, did
+not complete at four of six runs: tt seed 1 and ff_hot seed 1 finished
+(CAL_DONE at 3610.2 and 3466.2 ns, CAL_OK high), and tt seed 2, ss_cold
+seeds 1 and 2 and ff_hot seed 2 reached CAL_DONE with CAL_OK high (3586,
+3770, 3742 and 3442 ns) and then stopped with a time step too small 27 to
+650 ns later, with the data path running on the sine clock. The bench now
+hands the clock over to the calibrate bench's square clock before the
+earliest CAL_DONE (the failure note on start-up runs stopping on a sine
+clock), which about doubled
+a run's CPU time (1389 and 1497 s in the first run's two complete runs).
 
 ## 3. Set-up and commands
 
@@ -125,12 +193,12 @@ converting at the typical corner, printing its figures, in about 70 minutes):
 
 ```
 python3 -m pip install numpy pytest gdstk matplotlib
-make rtl layout
 make tt
 ```
 
-`make layout` draws the current-source array into build/gds/csarray.gds and
-prints each group's centroid offset. The tests (measurement tests, sequencer
+`make tt` first builds the sequencer and draws the current-source array into
+build/gds/csarray.gds (`make layout`, which prints each group's centroid
+offset). The tests (measurement tests, sequencer
 bench, then `signoff run` on each configuration in signoff/):
 
 ```
@@ -146,11 +214,18 @@ source, runs `make check` and prints signoff/pending.
 records of a sign-off run in DIR (default build/signoff/dac), and
 `make driver-compare` runs the driver comparison at the three corners and
 draws its plot. `make flow` runs the sequencer through the stock OpenROAD
-flow on its own.
+flow on its own. `make startup` runs the startup bench at the three corners
+with seeds 1 and 2 (section 2.1), in build/startup/ with a log for each
+corner; a run took 42 to 48 CPU-minutes in run S. It simulates the array from its schematic, which halves the cost
+(`make startup STARTUP_NETLIST=` takes the extracted array), and no row of the
+sign-off judges it. `make nodesets` writes the model bench's nodesets in
+benches/nodeset/ again (about 4 CPU-minutes for the three corners), which a
+change to a netlist that its decks hold calls for; the row
+model_nodeset_current shows a stale one.
 
 ## 4. Bench CPU time
 
-The CPU time of each run in run I is given in the following table, in
+The CPU time of each run in run J is given in the following table, in
 minutes. For the step, zout and power decks it is the analysis time that
 ngspice's `rusage` prints, for the command benches (calibrate, model, logic
 and flow) the CPU time that each prints of itself and its children, and for
@@ -159,31 +234,39 @@ shared eight cores, so this is close to their CPU time).
 
 | Bench | tt | ss_cold | ff_hot | Runs | Sum |
 |---|---|---|---|---|---|
-| calibrate | 42.1, 43.1 | 43.0, 49.8 | 41.4, 42.1 | 6 | 261.5 |
-| model | 0.6 to 1.0 (20 runs) | 0.7 to 0.9 (20 runs) | 0.6 to 1.0 (20 runs) | 60 | 45.8 |
-| step | 8.8 | 8.7 | 7.9 | 3 | 25.4 |
-| zout | 1.2 | 1.2 | 1.4 | 3 | 3.7 |
-| power | 6.0 | | | 1 | 6.0 |
-| bias_start | 2.4 | 2.4 | 2.3 | 3 | 7.1 |
-| comparator_tr | 2.9 (3 runs) | 0.9 | 0.8 | 5 | 4.7 |
-| stack_op | 0.35 (4 runs) | 0.9 (4 runs) | 0.3 (4 runs) | 12 | 1.6 |
+| calibrate | 46.2, 45.4 | 47.2, 48.4 | 44.0, 44.4 | 6 | 275.6 |
+| model | 0.39 to 0.46 (21 runs) | 0.37 to 0.42 (21 runs) | 0.39 to 0.50 (21 runs) | 63 | 26.2 |
+| step | 10.2 | 10.3 | 8.4 | 3 | 28.8 |
+| zout | 1.4 | 1.5 | 1.3 | 3 | 4.3 |
+| power | 5.8 | | | 1 | 5.8 |
+| bias_start | 2.5 | 2.5 | 2.5, and 2.9 with VDDA at 2.97 V | 4 | 10.5 |
+| bias_start_late | 4.8 | 4.4 | 4.1 | 3 | 13.3 |
+| bias_start_absent | 2.3 | 2.4 | 2.4 | 3 | 7.0 |
+| comparator_tr | 0.9 (3 runs) | 0.9 | 0.9 | 5 | 4.6 |
+| stack_op | 0.06 to 0.09 (4 runs) | 0.07 to 0.6 (4 runs) | 0.06 to 0.08 (4 runs) | 12 | 1.4 |
 | cell_switch | 0.3 | 0.3 | 0.3 | 3 | 0.9 |
-| trim_step | 0.3 | 0.3 | 0.3 | 3 | 0.8 |
+| trim_step | 0.3 | 0.3 | 0.3 | 3 | 1.0 |
 | driver_tr | 0.1 | 0.1 | 0.1 | 3 | 0.4 |
-| flow | 3.6 (no corners) | | | 1 | 3.6 |
-| logic | 0.03 (no corners) | | | 1 | 0.03 |
-| comparator_sense_mismatch fault (model) | 20 runs | 20 runs | 20 runs | 60 | 47.5 |
-| trim_dump_to_vss fault (trim_step) | 0.2 | 0.2 | 0.2 | 3 | 0.7 |
-| calseq_park_with_select fault (logic) | 0.03 | | | 1 | 0.03 |
+| flow | 3.9 (no corners) | | | 1 | 3.9 |
+| logic | 0.21 (no corners) | | | 1 | 0.21 |
+| comparator_sense_mismatch fault (model, nominal die) | 0.41 | | | 1 | 0.41 |
+| trim_dump_to_vss fault (trim_step) | 0.3 | 0.3 | 0.3 | 3 | 0.8 |
+| calseq_park_with_select fault (logic) | 0.16 | | | 1 | 0.16 |
+| csarray (csarray_match and its fault) | 0.02 | | | 2 | 0.04 |
 
-The whole `.ci/run` took 412.0 CPU-minutes (24,610 s of user and 112 s of
-system time) and 74.7 minutes of wall time on eight cores. That is twice the
-budget of 200 CPU-minutes, every calibrate run exceeds 30 minutes and the
-model bench takes about 46 s a run against its 30 s; these misses are listed
-in signoff/pending. On a machine of two cores the sign-off would take about
-three and a half hours. The calibrate runs took 41 to 50 minutes here against
-62 to 76 minutes in the previous run on the same commands, so the times of a
-run vary strongly with the load on this machine.
+The whole `.ci/run` took 387.7 CPU-minutes (23,205 s of user and 56 s of
+system time) and 49.9 minutes of wall time on eight cores, against 412.0
+CPU-minutes in run I. It is still about twice the budget of 200 CPU-minutes,
+and every calibrate run exceeds 30 minutes; these misses are listed in
+signoff/pending. On a machine of two cores the sign-off would take at least
+3.2 hours, over CI's 120 minutes. The model bench now takes 22 to 30 s a run
+against 44 to 68 s in run I (its three decks start from the committed
+nodesets of the nominal die, the dac8 operating point is solved with KLU, and
+tt's own temperature is an operating point of its own beside one sweep
+between the ends of the range), and the planted comparator fault reruns one
+nominal model run (0.41 CPU-minutes) instead of sixty (47.5). The calibrate
+runs took 44 to 48 minutes here against 41 to 50 minutes in run I on the same
+circuit, so the times of a run vary with the load on this machine.
 
 Calibrate dominates. One run simulates about 2.1 us (the bench's start-up
 wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a
@@ -191,9 +274,9 @@ wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a
 devices: 722 in the 19 switch drivers, 585 in the steered trims, 399 in the
 extracted array, about 490 in the decoder's standard cells at transistor
 level and 210 in the steering cells, and the evaluation of these devices
-takes 80 % of the run. The model bench spends about 22 s of its run on the
-operating point of the whole dac8, where ngspice falls back to gmin stepping.
-The steps taken so far are in the note on simulation time.
+takes 80 % of the run. The steps taken so far are in the note on simulation
+time.
+
 ## 5. Layout of the repository
 
 The repository is organized as given in the following table.
@@ -202,7 +285,7 @@ The repository is organized as given in the following table.
 |---|---|
 | cells/ | one SPICE subcircuit a block; dac8.sp and csarray.sp are generated by tools/ |
 | rtl/ | calibration sequencer, its d_cosim wrapper and the real-number model of the DAC |
-| benches/ | ngspice decks, the calibrate, model and logic command benches, the model's Icarus testbench, the bench harness and the calibrated state |
+| benches/ | ngspice decks, the calibrate, model and logic command benches, the model's Icarus testbench, the bench harness, the calibrated state and the model bench's nodesets (generated by tools/gen_model_nodeset.py) |
 | flow/ | the sequencer's run of the stock OpenROAD flow, its configuration and SDC |
 | meas/ | measurement code for every figure, run on the vectors the decks write |
 | tools/ | gm/ID and delay table builders, netlist generators, the array's layout script, the datasheet's plot and table scripts |

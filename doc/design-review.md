@@ -23,7 +23,7 @@ the DAC and the drawn array.
 | C1 | Settling budget omitted the off-side tail | major | as B1 | as B1 | as B1 |
 | C2 | Cell stack closes only on paper | major | VBOC from a replica that tracks VCS | stack_op prints VDS - VDsat of each stacked device at the supply crossings (rows stack_*_margin) | see D2 |
 | C3 | Comparator offset against the REF range | major | as A2, StrongARM pair of at least 1 um2 | comparator_tr prints offset_lsb at two seeds; the model bench prints d at 20 seeds at each corner (-0.29 to +0.18 LSB) | covered (run I) |
-| C4 | Benches did not fit CI | major | seed-dependent work only in the model bench; only the calibrate bench calibrates | README section 4 lists each bench's CPU time: the model bench runs an operating point, a comparator deck and a single-cell deck a seed, 0.6 to 1.0 minutes against 0.5 | open: run I took 412.0 CPU-minutes against 200 (signoff/pending) |
+| C4 | Benches did not fit CI | major | seed-dependent work only in the model bench; only the calibrate bench calibrates | README section 4 lists each bench's CPU time: the model bench runs an operating point, a comparator deck and a single-cell deck a seed, 0.37 to 0.50 minutes in run J against 0.5 | open: run J took 387.7 CPU-minutes against 200, the model bench now 22 to 30 s a run (signoff/pending) |
 | C5 | Measurements loose enough to pass or fail the same record | major | definitions of the architecture's measurement section | meas tests: doublet, static offset, shifted and truncated records | covered |
 
 ## 2. Second reading of the plan
@@ -48,3 +48,22 @@ given in the following table.
 | D4 | INL and DNL from a sampled ramp and a sum of source-cascode currents | none (checked) | both readings kept and printed | calibrate prints inl_ramp_lsb and inl_cells_lsb | covered |
 | D5 | The sign-off does not fit CI (490 CPU-minutes) | major | step, zout and power start from the operating point in the state that calibration leaves; calibrate starts from the operating point with a bench-only start-up wait; one-step handover (82 steps instead of 113); pivot threshold 1e-22 | README section 4, from run I | 412.0 CPU-minutes, still over 200, and every calibrate run over 30 minutes (41 to 50): listed in signoff/pending |
 | D6 | The power row leaves out the sequencer | minor | the flow reports the sequencer's power at 250 MHz with calibration idle, and the datasheet adds it as an estimate; a kit clock-gating cell stops 127 of its registers after CAL_DONE, which took the estimate from 2.965 to 0.124 mW | flow bench prints power_mw (0.124 mW); datasheet section 6 (15.9 + 0.124 mW) | covered (run I) |
+
+## 4. Review of the built specification
+
+The design with the whole specification built (commit ba3f600) was reviewed
+with its `.ci/run`. Run J is the `.ci/run` on a clean clone of commit
+4e8392a, which closes these findings: SIGNOFF PASS for dac and csarray,
+387.7 CPU-minutes and 49.9 minutes on eight cores. Run S is `make startup`
+at the three corners (README, section 2.1). The findings are given in the
+following table.
+
+| Case | Failing case | Severity | Fix | Covered by | State |
+|---|---|---|---|---|---|
+| E1 | A calibration needs RST_N, which drops every trim to its middle code, and the outputs move while it runs | major | CAL_REQ starts a calibration without a reset; each trim keeps its code until its own search; a request during a calibration is ignored; the datasheet gives the outputs during a calibration | sequencer bench (request gives the power-on codes, unsearched trims unchanged, RST_N during a requested calibration, request during a calibration, timing of each step) and reset test with CAL_REQ, run J; flow on the changed sequencer, run J | covered (run J) |
+| E2 | Calibration starts on a timer, so a late IREF is calibrated at 35 % of its current and CAL_DONE still rises | major | bias-ready detector in the bias generator (BRDY, level-shifted to VDD); the wait starts only on BRDY; CAL_OK low on a BRDY drop or a range-end code | bias_start, bias_start_late and bias_start_absent (rows bias_ready_margin, bias_ready_margin_crossing, bias_ready_late_margin, bias_ready_absent) at every corner, run J; sequencer bench for CAL_OK; `make startup` at three corners, run S (README) | covered (run J, run S) |
+| E3 | The model's glitch is linear in the code change, so its SFDR says nothing of the transistors' dynamics | major | a delay for each segment and an activity-dependent delay in the model, and a transistor spectrum beside the model's | the issue of the drawn switching core | open |
+| E4 | INL before calibration used the mean unit for some cells' 1 LSB trim | minor | every cell's own trim sources, whichever way they are steered; the figure is named inl_uncalibrated_cells_lsb, from the per-cell currents | calibrate, run J | covered (run J) |
+| E5 | comparator_offset is a separate draw, not the comparator that calibrates | minor | calibrate prints offset_in_dac8_lsb (from REF's code) beside offset_deck_lsb (the model's comparator deck at the same seed); the datasheet says which is which | calibrate, run J | covered (run J) |
+| E6 | The calibrated INL floor is the untrimmed B3 and REF's step, not the comparator's residue | none (documents) | calibrate prints binary_carry_error_lsb, cells_common_offset_lsb and cells_own_offset_lsb; README and datasheet give the floor | calibrate, run J | covered (run J); a trimmed B3 and a finer REF step are left to a later precision stage |
+| E7 | Budgets: keep-alive power, settling margin on estimated loads, sign-off CPU time | major | the planted comparator fault reruns one nominal model run instead of 60; the model's far-end temperatures come from DC temperature sweeps of the same die; the model bench's three decks start from committed nodesets of the nominal die (`make nodesets`), its dac8 operating point solved with KLU, which removed about 800 iterations of gmin stepping | README section 4 from run J: 387.7 CPU-minutes (412.0 in run I), the model bench 22 to 30 s a run (44 to 68 s), the fault run 0.41 CPU-minutes (47.5) | model bench cost met; the sign-off still about twice 200 CPU-minutes with every calibrate run over 30 minutes (signoff/pending: cpu_budget); settling on the drawn core belongs to the issue of the drawn switching core; a keep-alive scheme with less current is open |
