@@ -25,8 +25,16 @@ XTC   T    VSS            cap_cmim w=30u l=30u
 * noise on T cannot toggle BRDY. It is an NMOS so that its gate loads BRDY
 * towards VSS: a PMOS load gated by BRDY coupled it to VDD and let BRDY follow
 * a 100 ns ramp to 0.36 V.
+* hv, since T swings to VDDA. Narrow, so that the 1.1 to 1.8 uA load holds X
+* up until T is well past threshold: DC trip at T 0.75 to 0.85 V (tt, ss_cold,
+* ff_hot, the level shift alone with T swept), where the timer is still
+* charging steeply, so the 1.35 pF and not this device sets the delay
 XPD   X    T    VSS  VSS  sg13_hv_nmos w=0.5u l=1u
+* twice XPD's width: with BRDY high the DC trip falls by 80 to 105 mV, to
+* 0.64 to 0.77 V (same sweep)
 XPH   X    T    H    VSS  sg13_hv_nmos w=1u   l=1u
+* lv, gated by BRDY at VDD; it only switches the hysteresis leg in and adds
+* its small gate to BRDY's load
 XFB   H    BRDY VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u
 * 1.1 to 1.8 uA from VDD, drawn only while BRDY is high
 XLA   X    VSS  VDD  VDD  sg13_lv_pmos w=0.15u l=4u

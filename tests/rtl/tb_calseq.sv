@@ -670,6 +670,18 @@ module tb_calseq #(
         check_search_time();
     endtask
 
+    // A request once the currents are restored to the die's own: the
+    // power-on codes and CAL_OK high must come back
+    task automatic request_restored(real offset, logic [4*UNARY-1:0] trim_expected,
+                                    logic [4:0] trim_ref_expected, string what);
+        -> currents_changed;
+        take_request(offset);
+        end_request();
+        check_cells();
+        check_codes(trim_expected, trim_ref_expected, what);
+        check_ok(1'b1, what);
+    endtask
+
     // ==========================================================================
     // Request timing for the datasheet
     // ==========================================================================
@@ -884,12 +896,7 @@ module tb_calseq #(
         check_ok(1'b0, $sformatf("cell %0d ended at code %0d", edge_cell + 1, edge_code));
 
         cell_ua[edge_cell] -= edge_shift_ua;
-        -> currents_changed;
-        take_request(2.2);
-        end_request();
-        check_cells();
-        check_codes(trim_power, trim_ref_power, "a calibration with the cell restored");
-        check_ok(1'b1, "a calibration with the cell restored");
+        request_restored(2.2, trim_power, trim_ref_power, "a calibration with the cell restored");
 
         // ----------------------------------------------------------------------
         // REF out of its trim range
@@ -904,12 +911,7 @@ module tb_calseq #(
         check_ok(1'b0, $sformatf("REF ended at code %0d", trim_ref));
 
         ref_ua -= edge_shift_ua;
-        -> currents_changed;
-        take_request(3.7);
-        end_request();
-        check_cells();
-        check_codes(trim_power, trim_ref_power, "a calibration with REF restored");
-        check_ok(1'b1, "a calibration with REF restored");
+        request_restored(3.7, trim_power, trim_ref_power, "a calibration with REF restored");
 
         $display("seed %0d: REF code %0d, offset %0.3f LSB, worst cell %0.4f LSB, second reset in cell %0d",
                  run_seed, trim_ref, offset_ua / LSB_UA, worst_error_lsb, abort_cell + 1);
