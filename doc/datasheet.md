@@ -478,4 +478,10 @@ states them.
 | settled staircase | INL and DNL come from the ramp and the per-cell currents. A staircase settled to 0.01 LSB is not run, for its CPU time |
 | CPU time | run J took 387.7 CPU-minutes against a budget of 200, and each calibrate run 44 to 48 minutes against 30; the model bench now takes 22 to 30 s a run |
 | same-die offset | the model's comparator offset comes from a separate comparator deck at the same seed, not from the comparator inside dac8 (section 5 gives the offset of the comparator inside dac8 from REF's code) |
-| loss of IREF | BRDY falls about 270 ns after IREF begins to fall (run J), once the cells have dropped to 26 to 39 % of their current. A faster fall needs a change to the bias generator's start-up devices, which would move every bias row. A loss while CAL_DONE is high is not reported |
+
+One limit of the bias-ready detector is not a row of the specification and
+is not on the pending list: BRDY falls about 270 ns after IREF begins to
+fall (bias_start_late in run J), once the cells have dropped to 26 to 39 %
+of their current (section 1.6). A faster fall needs a change to the bias
+generator's start-up devices, which would move every bias row, and is not
+made.
