@@ -35,8 +35,9 @@ Each row of the specification is listed below with its limit and its figure
 at each corner, two seeds where the row draws mismatch and the worst of 20
 seeds for the model. Every figure is from run J, the whole `.ci/run` on a
 clean clone of commit 4e8392a on 2026-12-24 (eight cores), which ended SIGNOFF
-PASS for dac and for csarray. The commit that follows run J changes only the
-documents, the plots drawn from run J's records and the pending list. Every
+PASS for dac and for csarray. Run K, the final `.ci/run` (commit 6db194d, which
+adds only comments, a task of the sequencer bench, the documents, the plots
+drawn from run J's records and the pending list), printed the same figures. Every
 bench that holds unit sources (calibrate, step, zout, power, bias_start,
 bias_start_late, bias_start_absent, stack_op, cell_switch and trim_step)
 simulates the array extracted from build/gds/csarray.gds with its
@@ -145,7 +146,8 @@ at the start of the ramp and IREF arriving 1 us later, and runs the whole
 dac8 with the product's sequencer (its own 648 ns wait after BRDY) until
 after CAL_DONE, at the three corners and seeds 1 and 2, with the array from
 its schematic. It was run on 2026-12-24 on commit 4032554, whose startup
-bench, netlists and sequencer are unchanged up to the commit of run J (run S,
+bench, netlists and sequencer are unchanged, apart from comments, up to the
+commit of run K (run S,
 six runs sharing eight cores, 265 CPU-minutes and 48 minutes of wall time). Every run
 reached CAL_DONE with CAL_OK high, and BRDY rose once, never before IREF. The
 results are given in the following table, with times from the start of the
@@ -225,48 +227,62 @@ model_nodeset_current shows a stale one.
 
 ## 4. Bench CPU time
 
-The CPU time of each run in run J is given in the following table, in
-minutes. For the step, zout and power decks it is the analysis time that
-ngspice's `rusage` prints, for the command benches (calibrate, model, logic
-and flow) the CPU time that each prints of itself and its children, and for
-the short decks, which print no usage, the time from deck to log (the runs
-shared eight cores, so this is close to their CPU time).
+The CPU time of each run in run K, the final `.ci/run` (on a clean clone of
+commit 6db194d with an empty HOME on 2026-12-24, eight cores, SIGNOFF PASS
+for dac and for csarray), is given in the following table, in minutes. Run K
+differs from run J only in comments, the sequencer bench's tasks, the
+documents and the pending list, and it printed the same figures as run J in
+every row of spec/values.csv and in every figure of the calibrate, step,
+bias_start and flow benches cited in this README. For the step, zout and
+power decks the time is the analysis time that ngspice's `rusage` prints, for
+the command benches (calibrate, model, logic and flow) the CPU time that
+each prints of itself and its children, and for the short decks, which print
+no usage, the time from deck to log (the runs shared eight cores, so this is
+close to their CPU time).
 
 | Bench | tt | ss_cold | ff_hot | Runs | Sum |
 |---|---|---|---|---|---|
-| calibrate | 46.2, 45.4 | 47.2, 48.4 | 44.0, 44.4 | 6 | 275.6 |
-| model | 0.39 to 0.46 (21 runs) | 0.37 to 0.42 (21 runs) | 0.39 to 0.50 (21 runs) | 63 | 26.2 |
-| step | 10.2 | 10.3 | 8.4 | 3 | 28.8 |
-| zout | 1.4 | 1.5 | 1.3 | 3 | 4.3 |
-| power | 5.8 | | | 1 | 5.8 |
-| bias_start | 2.5 | 2.5 | 2.5, and 2.9 with VDDA at 2.97 V | 4 | 10.5 |
-| bias_start_late | 4.8 | 4.4 | 4.1 | 3 | 13.3 |
-| bias_start_absent | 2.3 | 2.4 | 2.4 | 3 | 7.0 |
-| comparator_tr | 0.9 (3 runs) | 0.9 | 0.9 | 5 | 4.6 |
-| stack_op | 0.06 to 0.09 (4 runs) | 0.07 to 0.6 (4 runs) | 0.06 to 0.08 (4 runs) | 12 | 1.4 |
-| cell_switch | 0.3 | 0.3 | 0.3 | 3 | 0.9 |
-| trim_step | 0.3 | 0.3 | 0.3 | 3 | 1.0 |
+| calibrate | 55.6, 53.2 | 55.6, 57.1 | 51.4, 52.1 | 6 | 325.0 |
+| model | 0.47 to 0.57 (21 runs) | 0.43 to 0.56 (21 runs) | 0.41 to 0.55 (21 runs) | 63 | 30.0 |
+| step | 11.0 | 11.7 | 11.2 | 3 | 33.9 |
+| zout | 1.9 | 1.7 | 1.7 | 3 | 5.2 |
+| power | 8.4 | | | 1 | 8.4 |
+| bias_start | 2.6 | 2.7 | 2.8, and 2.8 with VDDA at 2.97 V | 4 | 10.9 |
+| bias_start_late | 4.7 | 4.9 | 5.0 | 3 | 14.6 |
+| bias_start_absent | 3.1 | 3.0 | 2.8 | 3 | 8.9 |
+| comparator_tr | 0.9 to 1.0 (3 runs) | 1.0 | 1.0 | 5 | 5.0 |
+| stack_op | 0.08 to 0.10 (4 runs) | 0.09 to 0.7 (4 runs) | 0.08 to 0.12 (4 runs) | 12 | 1.7 |
+| cell_switch | 0.4 | 0.5 | 0.4 | 3 | 1.2 |
+| trim_step | 0.4 | 0.4 | 0.4 | 3 | 1.1 |
 | driver_tr | 0.1 | 0.1 | 0.1 | 3 | 0.4 |
 | flow | 3.9 (no corners) | | | 1 | 3.9 |
-| logic | 0.21 (no corners) | | | 1 | 0.21 |
-| comparator_sense_mismatch fault (model, nominal die) | 0.41 | | | 1 | 0.41 |
-| trim_dump_to_vss fault (trim_step) | 0.3 | 0.3 | 0.3 | 3 | 0.8 |
-| calseq_park_with_select fault (logic) | 0.16 | | | 1 | 0.16 |
+| logic | 0.20 (no corners) | | | 1 | 0.20 |
+| comparator_sense_mismatch fault (model, nominal die) | 0.52 | | | 1 | 0.52 |
+| trim_dump_to_vss fault (trim_step) | 0.3 | 0.3 | 0.3 | 3 | 1.0 |
+| calseq_park_with_select fault (logic) | 0.17 | | | 1 | 0.17 |
 | csarray (csarray_match and its fault) | 0.02 | | | 2 | 0.04 |
 
-The whole `.ci/run` took 387.7 CPU-minutes (23,205 s of user and 56 s of
-system time) and 49.9 minutes of wall time on eight cores, against 412.0
-CPU-minutes in run I. It is still about twice the budget of 200 CPU-minutes,
-and every calibrate run exceeds 30 minutes; these misses are listed in
-signoff/pending. On a machine of two cores the sign-off would take at least
-3.2 hours, over CI's 120 minutes. The model bench now takes 22 to 30 s a run
-against 44 to 68 s in run I (its three decks start from the committed
-nodesets of the nominal die, the dac8 operating point is solved with KLU, and
-tt's own temperature is an operating point of its own beside one sweep
-between the ends of the range), and the planted comparator fault reruns one
-nominal model run (0.41 CPU-minutes) instead of sixty (47.5). The calibrate
-runs took 44 to 48 minutes here against 41 to 50 minutes in run I on the same
-circuit, so the times of a run vary with the load on this machine.
+The whole `.ci/run` took 454.8 CPU-minutes (27,217 s of user and 69 s of
+system time) and 58.9 minutes of wall time on eight cores. Run J, on the
+same decks, circuits and sequencer two hours earlier, took 387.7
+CPU-minutes and 49.9 minutes: most benches took 15 to 45 % longer in run K
+(step 33.9 against 28.8 minutes, calibrate 325.0 against 275.6), and the
+nominal tt model run took 29.2 s alone on the idle machine after run K,
+against 24.7 to 27.4 s a run with eight in parallel in the morning. This
+machine is a virtual machine whose speed varies with its host, so a run's
+CPU time varies by a fifth or more between runs of the same work. Both runs are over the budget of
+200 CPU-minutes and every calibrate run exceeds 30 minutes; run K is also
+over run I's 412.0 CPU-minutes, which run J was under. These misses are
+listed in signoff/pending. On a machine of two cores the sign-off would take
+at least 3.2 hours, over CI's 120 minutes.
+
+The model bench took 22 to 30 s a run in run J and 24.6 to 34.2 s in run K
+(17 of 63 runs over 30 s), against 44 to 68 s in run I: its three decks
+start from the committed nodesets of the nominal die, the dac8 operating
+point is solved with KLU, and tt's own temperature is an operating point of
+its own beside one sweep between the ends of the range. The planted
+comparator fault reruns one nominal model run (0.52 CPU-minutes in run K)
+instead of sixty (47.5 in run I).
 
 Calibrate dominates. One run simulates about 2.1 us (the bench's start-up
 wait, 82 calibration steps of 12 ns, two steps before CAL_DONE, then a

@@ -476,7 +476,7 @@ states them.
 |---|---|
 | corner crossings | run outside CI at the four supply crossings of ss_cold and ff_hot. At ff_hot with VDDA at 2.97 V the cells settle within 1 % in 618 and 624 ns against the project's own 600 ns, but the start-up wait begins only on BRDY, which rises about 300 ns later (row bias_ready_margin_crossing, in CI). Passives at the corner opposite to the transistors were not run |
 | settled staircase | INL and DNL come from the ramp and the per-cell currents. A staircase settled to 0.01 LSB is not run, for its CPU time |
-| CPU time | run J took 387.7 CPU-minutes against a budget of 200, and each calibrate run 44 to 48 minutes against 30; the model bench now takes 22 to 30 s a run |
+| CPU time | run K, the final `.ci/run`, took 454.8 CPU-minutes against a budget of 200 (run J 387.7 on the same decks; the machine's speed varies), and each calibrate run 51 to 57 minutes against 30; the model bench took 22 to 30 s a run in run J and 25 to 34 s in run K against 30 |
 | same-die offset | the model's comparator offset comes from a separate comparator deck at the same seed, not from the comparator inside dac8 (section 5 gives the offset of the comparator inside dac8 from REF's code) |
 
 One limit of the bias-ready detector is not a row of the specification and

@@ -23,7 +23,7 @@ the DAC and the drawn array.
 | C1 | Settling budget omitted the off-side tail | major | as B1 | as B1 | as B1 |
 | C2 | Cell stack closes only on paper | major | VBOC from a replica that tracks VCS | stack_op prints VDS - VDsat of each stacked device at the supply crossings (rows stack_*_margin) | see D2 |
 | C3 | Comparator offset against the REF range | major | as A2, StrongARM pair of at least 1 um2 | comparator_tr prints offset_lsb at two seeds; the model bench prints d at 20 seeds at each corner (-0.29 to +0.18 LSB) | covered (run I) |
-| C4 | Benches did not fit CI | major | seed-dependent work only in the model bench; only the calibrate bench calibrates | README section 4 lists each bench's CPU time: the model bench runs an operating point, a comparator deck and a single-cell deck a seed, 0.37 to 0.50 minutes in run J against 0.5 | open: run J took 387.7 CPU-minutes against 200, the model bench now 22 to 30 s a run (signoff/pending) |
+| C4 | Benches did not fit CI | major | seed-dependent work only in the model bench; only the calibrate bench calibrates | README section 4 lists each bench's CPU time: the model bench runs an operating point, a comparator deck and a single-cell deck a seed, 0.37 to 0.50 minutes in run J and 0.41 to 0.57 in run K against 0.5 | open: run K took 454.8 CPU-minutes against 200 (run J 387.7), the model bench 22 to 34 s a run (signoff/pending) |
 | C5 | Measurements loose enough to pass or fail the same record | major | definitions of the architecture's measurement section | meas tests: doublet, static offset, shifted and truncated records | covered |
 
 ## 2. Second reading of the plan
@@ -54,7 +54,11 @@ given in the following table.
 The design with the whole specification built (commit ba3f600) was reviewed
 with its `.ci/run`. Run J is the `.ci/run` on a clean clone of commit
 4e8392a, which closes these findings: SIGNOFF PASS for dac and csarray,
-387.7 CPU-minutes and 49.9 minutes on eight cores. Run S is `make startup`
+387.7 CPU-minutes and 49.9 minutes on eight cores. Run K is the final
+`.ci/run`, on a clean clone of commit 6db194d (comments, a sequencer bench
+task, documents and the pending list since run J): SIGNOFF PASS for dac and
+csarray with the same figures, 454.8 CPU-minutes and 58.9 minutes. Run S is
+`make startup`
 at the three corners (README, section 2.1). The findings are given in the
 following table.
 
@@ -66,4 +70,4 @@ following table.
 | E4 | INL before calibration used the mean unit for some cells' 1 LSB trim | minor | every cell's own trim sources, whichever way they are steered; the figure is named inl_uncalibrated_cells_lsb, from the per-cell currents | calibrate, run J | covered (run J) |
 | E5 | comparator_offset is a separate draw, not the comparator that calibrates | minor | calibrate prints offset_in_dac8_lsb (from REF's code) beside offset_deck_lsb (the model's comparator deck at the same seed); the datasheet says which is which | calibrate, run J | covered (run J) |
 | E6 | The calibrated INL floor is the untrimmed B3 and REF's step, not the comparator's residue | none (documents) | calibrate prints binary_carry_error_lsb, cells_common_offset_lsb and cells_own_offset_lsb; README and datasheet give the floor | calibrate, run J | covered (run J); a trimmed B3 and a finer REF step are left to a later precision stage |
-| E7 | Budgets: keep-alive power, settling margin on estimated loads, sign-off CPU time | major | the planted comparator fault reruns one nominal model run instead of 60; the model's far-end temperatures come from DC temperature sweeps of the same die; the model bench's three decks start from committed nodesets of the nominal die (`make nodesets`), its dac8 operating point solved with KLU, which removed about 800 iterations of gmin stepping | README section 4 from run J: 387.7 CPU-minutes (412.0 in run I), the model bench 22 to 30 s a run (44 to 68 s), the fault run 0.41 CPU-minutes (47.5) | model bench cost met; the sign-off still about twice 200 CPU-minutes with every calibrate run over 30 minutes (signoff/pending: cpu_budget); settling on the drawn core belongs to the issue of the drawn switching core; a keep-alive scheme with less current is open |
+| E7 | Budgets: keep-alive power, settling margin on estimated loads, sign-off CPU time | major | the planted comparator fault reruns one nominal model run instead of 60; the model's far-end temperatures come from DC temperature sweeps of the same die; the model bench's three decks start from committed nodesets of the nominal die (`make nodesets`), its dac8 operating point solved with KLU, which removed about 800 iterations of gmin stepping | README section 4 from run K, the final `.ci/run`: 454.8 CPU-minutes (387.7 in run J on the same decks, 412.0 in run I), the model bench 24.6 to 34.2 s a run (22 to 30 s in run J, 44 to 68 s in run I), the fault run 0.52 CPU-minutes (47.5 in run I) | model bench cost met in run J, 17 of 63 runs over 30 s in run K, when the same work ran slower on this machine; the sign-off still about twice 200 CPU-minutes with every calibrate run over 30 minutes (signoff/pending: cpu_budget); settling on the drawn core belongs to the issue of the drawn switching core; a keep-alive scheme with less current is open |
