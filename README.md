@@ -141,8 +141,10 @@ own temperature, so temperature alone does not call for a re-calibration
 
 ### 2.1 Power-up of the whole DAC
 
-`make startup` ramps both supplies from zero in 100 ns with RST_N released
-at the start of the ramp and IREF arriving 1 us later, and runs the whole
+`make startup` ramps both supplies from zero in 100 ns with RST_N rising
+with VDD, which the sequencer reads low until VDD is half up, so that it
+stands for a reset held through the ramp (datasheet, section 1.4), and IREF
+arriving 1 us later. It runs the whole
 dac8 with the product's sequencer (its own 648 ns wait after BRDY) until
 after CAL_DONE, at the three corners and seeds 1 and 2, with the array from
 its schematic. It was run on 2026-12-24 on commit 4032554, whose startup

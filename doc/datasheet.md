@@ -82,11 +82,15 @@ The bias generator holds a bias-ready detector. Its timer starts when the
 start-up boosters turn off, which needs IREF, and BRDY (level-shifted to VDD)
 rises 0.7 to 1.0 us later, 0.3 to 0.7 us after the cell currents have settled
 within 1 %. With IREF absent the boosters hold VBN part way up and BRDY stays
-low. The sequencer synchronises BRDY and starts its start-up wait of 648 ns
-(54 steps of 12 ns) only while BRDY is high. The wait restarts from zero if
+low. BRDY does not sense VDDA, VDD or the final value of IREF. While they
+are still rising it can be high before the cells settle. The timing above
+holds for supplies within range and IREF rising as fast as in the
+bias_start benches. The sequencer synchronises BRDY and starts its start-up
+wait of 648 ns (54 steps of 12 ns) only while BRDY is high. The wait restarts from zero if
 BRDY falls during it. The power-up sequence is:
 
-1. VDDA and VDD ramp up, and RST_N is released, in any order.
+1. VDDA and VDD ramp up, in any order, with RST_N held low. RST_N is
+   released once both are within their operating range.
 2. IREF is applied. BRDY rises once the cell currents have settled.
 3. The sequencer waits 648 ns, then calibrates for 1.01 us.
 4. CAL_DONE rises with CAL_OK valid, and the data path runs.
@@ -94,10 +98,13 @@ BRDY falls during it. The power-up sequence is:
 With the supplies and IREF ramped together in 100 ns, BRDY rose 0.86 to
 1.19 us after the start of the ramp (bias_start in run J), so CAL_DONE rises
 about 2.5 to 2.9 us after power-up. The whole DAC ramped from cold with
-RST_N released at once and IREF 1 us late (`make startup`, run S in the
-README's section 2.1, three corners, seeds 1 and 2) had BRDY rise 0.78 to
-1.11 us after IREF began to rise and CAL_DONE 1.66 us after BRDY, at 3.45
-to 3.77 us, with CAL_OK high in all six runs.
+IREF 1 us late (`make startup`, run S in the README's section 2.1, three
+corners, seeds 1 and 2) had BRDY rise 0.78 to 1.11 us after IREF began to
+rise and CAL_DONE 1.66 us after BRDY, at 3.45 to 3.77 us, with CAL_OK high
+in all six runs. In that bench RST_N rises with VDD, and the sequencer reads
+it through a bridge at a fixed threshold of half the final VDD, so it reads
+low until VDD is half up: the bench stands for a reset held through the
+ramp, not for RST_N released before VDD.
 
 ### 1.5 Calibration on request
 
@@ -116,20 +123,22 @@ the CLK fall after CAL_DONE rises, so OUTP carries no cell current and OUTN
 the whole array. Each searched group leaves OUTN for its search, so OUTN
 steps down by about 160 uA (6.25 % of full scale) at a time, and OUTP is
 unaffected. REF feeds only the calibration bus and never reaches an output.
-The sequence at 250 MHz, in ns after the CAL_REQ edge over the eight phases
-of the edge against CLK (sequencer bench in run J), is given in the
-following table.
+The sequence at 250 MHz, in ns after the CAL_REQ edge, is given in the
+following table. CAL_REQ passes a two-flop synchroniser, so over the phase
+of the edge each time spans one CLK period. Each range runs from the
+earliest time of the sequencer bench's eight phases of the edge (run J) to
+one period later.
 
 | Event | Time after CAL_REQ (ns) |
 |---|---|
-| input register held at code 0 | 6.0 to 9.1 |
-| CAL_DONE falls | 8.0 to 11.1 |
-| binary group and BX leave OUTN (REF search) | 20.0 to 23.1 |
-| binary group and BX return | 88.0 to 91.1 |
-| unary cell k leaves OUTN for 56 ns (k = 1 to 15) | 92.0 to 95.1 plus 60 x (k - 1) |
-| last unary cell returns | 988.0 to 991.1 |
-| CAL_DONE rises | 1024.0 to 1027.1 |
-| data path leaves reset | 1026.0 to 1029.1 |
+| input register held at code 0 | 6.0 to 10.0 |
+| CAL_DONE falls | 8.0 to 12.0 |
+| binary group and BX leave OUTN (REF search) | 20.0 to 24.0 |
+| binary group and BX return | 88.0 to 92.0 |
+| unary cell k leaves OUTN for 56 ns (k = 1 to 15) | 92.0 to 96.0 plus 60 x (k - 1) |
+| last unary cell returns | 988.0 to 992.0 |
+| CAL_DONE rises | 1024.0 to 1028.0 |
+| data path leaves reset | 1026.0 to 1030.0 |
 
 ### 1.6 CAL_OK
 
@@ -155,7 +164,7 @@ The pins of the macro are listed in the following table.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | CLK | input | 1.2 V | sample clock, 250 MHz |
-| RST_N | input | 1.2 V | power-on reset, asynchronous, active low; calibration starts after its release once BRDY is high |
+| RST_N | input | 1.2 V | power-on reset, asynchronous, active low, held low until VDDA and VDD are within range. The sequencer has no other clear. |
 | CAL_REQ | input | 1.2 V | a rising edge starts a calibration while CAL_DONE is high; synchronised to CLK |
 | D[7:0] | input | 1.2 V | straight binary data, registered on the CLK rise |
 | CAL_DONE | output | 1.2 V | high once every trim code is loaded and the data path runs |
@@ -425,10 +434,14 @@ does not call for a re-calibration. Request one (CAL_REQ, in a gap of the
 burst) when:
 
 - CAL_OK is low after CAL_DONE;
-- IREF or a supply was lost while CAL_DONE was high: CAL_OK reports the
-  calibration and not the present bias (section 1.6);
+- IREF was lost while CAL_DONE was high: CAL_OK reports the calibration
+  and not the present bias (section 1.6);
 - the best INL is wanted: a calibration near the operating temperature
   removes the change in the last column, up to 0.09 LSB.
+
+After a loss of VDDA or VDD, the host holds RST_N low until both supplies
+are back within range, because BRDY does not report the supplies and a
+request waits only one step.
 
 The row inl_temperature_stretch (at most 0.5 LSB, the worse end of 20 seeds
 at each corner) is printed and judges nothing.

@@ -32,7 +32,7 @@ The cases found on a second reading are given in the following table.
 
 | Case | Failing case | Severity | Fix | Covered by | State |
 |---|---|---|---|---|---|
-| R1 | REF trimmed before the bias has settled, and CAL_DONE still rises | major | the sequencer waits 54 steps of 12 ns (648 ns) after reset release; a start-up booster brings the cell currents within 1 % in time | bias_start row (supplies and IREF ramped, cell currents against the wait); the sequencer bench checks the wait | wait built and checked; a whole-DAC run that ramps the supplies with RST_N released early is open |
+| R1 | REF trimmed before the bias has settled, and CAL_DONE still rises | major | the sequencer waits 54 steps of 12 ns (648 ns) after reset release; a start-up booster brings the cell currents within 1 % in time | bias_start row (supplies and IREF ramped, cell currents against the wait); the sequencer bench checks the wait | wait built and checked; a power-up with RST_N released before VDDA and VDD are within range fails, and the datasheet requires RST_N held low until then |
 | R2 | Settling band with no settled reference lets a slow tail pass | major | full-scale codes held 104 ns; band centred on the mean of the last 2 ns; a drifting level is rejected | meas test of a 2 LSB, 10 ns tail; step holds 0, 255, 0 for 104 ns each | covered |
 
 ## 3. Review of the first cut
